@@ -1,0 +1,50 @@
+# Ovaret build and run targets
+
+SHELL := /bin/bash
+CONFIG := signoff/ovaret.toml
+BUILD := build
+
+.PHONY: all build typ corners layout model aer test signoff clean
+
+all: build
+
+# Handshake controller for ngspice
+# vlnggen names its library after the first .v file and can exit 0 on a
+# failed build, so the old library is removed first and the new one checked.
+build: $(BUILD)/aer_cosim.so
+
+$(BUILD)/aer_cosim.so: rtl/aer_cosim.sv rtl/aer_handshake.sv
+	mkdir -p $(BUILD)
+	rm -f $@
+	ln -sf ../rtl/aer_cosim.sv $(BUILD)/aer_cosim.v
+	cd $(BUILD) && ngspice vlnggen -- -j 2 --top-module aer_cosim aer_cosim.v ../rtl/aer_handshake.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@
+
+# Whole channel at typical
+typ: build
+	tclsh scripts/run_typ.tcl
+
+# Corners, mismatch, loops and supply injection
+corners: build
+	signoff run $(CONFIG) --only spec
+
+# Drawn core
+layout:
+	@echo "make layout: the drawn core is not built yet (listed in signoff/pending)"; exit 1
+
+# Real-number model
+model:
+	@echo "make model: the real-number model is not built yet (listed in signoff/pending)"; exit 1
+
+# Logic bench, reset test and flow
+aer: build
+	@echo "make aer: the logic bench, reset test and flow are not built yet (listed in signoff/pending)"; exit 1
+
+# Project tests and the whole sign-off
+test: build
+	tclsh tests/all.tcl
+	signoff run $(CONFIG); status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,46 @@
+* Handshake controller harness
+
+* Clock rate
+* A bench that clocks at another rate sets .param fclk after this include.
+* The last definition wins, so this default also hides any fclk set ahead
+* of the include.
+.param fclk=100k
+
+* Controller
+* The node order follows aer_cosim: in = {clk, rst_n, spike, ack} and
+* out = {req, reset}, with the first node of each list as the top bit.
+* The sign-off tool fills in $ROOT, and plain ngspice does not, so outside it
+* run a copy of this file with the path filled in. A library that fails to
+* load is only reported and leaves req and reset low, so check in the bench
+* that reset is high while rst_n is low.
+.model aer_controller d_cosim simulation="$ROOT/build/aer_cosim.so"
+aaer_controller [ clk_d rstn_d spike_d ack_d ] [ req_d reset_d ] aer_controller
+
+* Bridges
+.model aer_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model aer_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
+aaer_inputs [ clk_a rstn_a spike ack_a ] [ clk_d rstn_d spike_d ack_d ] aer_adc
+aaer_outputs [ req_d reset_d ] [ req_a reset_o ] aer_dac
+
+* Drive the neuron reset
+raer_reset reset_o reset_a 1k
+
+* Clock
+* The clock starts on a rising edge, because the two-state cosim model sees
+* no falling edge on rst_n at time zero and takes its reset values only on a
+* clock edge.
+vaer_clk clk_s 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk-5n} {1/fclk})
+raer_clk clk_s clk_a 1k
+caer_clk clk_a 0 5f
+
+* Hold reset through power-up
+vaer_rstn rstn_s 0 pwl(0 0 5m 0 5.000005m {vdd})
+raer_rstn rstn_s rstn_a 1k
+caer_rstn rstn_a 0 5f
+
+* Answer each request after 1 us
+.model aer_arbiter_delay d_buffer rise_delay=1u fall_delay=1u
+aaer_arbiter req_d grant_d aer_arbiter_delay
+aaer_grant [ grant_d ] [ ack_s ] aer_dac
+raer_ack ack_s ack_a 1k
+caer_ack ack_a 0 5f

@@ -1,0 +1,52 @@
+* Step measurement
+* The deck sets tstep and tstop as .csparam before this include.
+
+* Membrane view of the rectified current
+* A bench observer low-passes the probed rectifier output at 0.1 ms, which is
+* what the neuron's membrane integrates; 1 uV on obs is 1 pA.
+Bobserve 0 obs I=i(vprobe)
+Robserve obs 0 1meg
+Cobserve obs 0 100p
+
+.control
+save v(req_a) v(spike) v(reset_a) v(rstn_a) v(obs)
+tran 2u $&tstop
+
+* Check that the controller came up
+let n = length(time)
+let held = (time gt 1m) * (time lt 4.9m)
+let reset_held = vecmin(v(reset_a) + 10 * (1 - held))
+if reset_held < 0.9
+  echo "error: reset is not held while rst_n is low, so the controller did not load"
+  quit 1
+end
+
+* Find the request edges
+let t = time[1,n-1]
+let req_hi = v(req_a) gt 0.9
+let req_rise = req_hi[1,n-1] gt req_hi[0,n-2]
+let steady = req_rise * (t gt 5m) * (t lt tstep)
+let steady_spikes = mean(steady) * (n - 1)
+echo "steady_spikes = $&steady_spikes"
+
+* First request after the step
+let after = req_rise * (t gt tstep)
+if vecmax(after) = 0
+  echo "error: no request after the step by $&tstop s"
+  quit 1
+end
+let first = vecmin(t + 1 * (1 - after))
+let latency_ms = (first - tstep) * 1e3
+echo "latency_ms = $&latency_ms"
+
+* Peak of the membrane view over its value at the first spike
+* The neuron trips where its membrane crosses the threshold, so the membrane
+* view at the first request's spike is the threshold in the same units.
+let window = (time gt tstep) * (time lt tstep + 4m)
+let membrane_peak_pa = vecmax(v(obs) * window)
+let before = time lt first
+let at_spike = vecmax(v(obs) * before * (time gt tstep))
+let peak_ratio = membrane_peak_pa / at_spike
+echo "membrane_peak_pa = $&membrane_peak_pa"
+echo "peak_ratio = $&peak_ratio"
+.endc

@@ -1,0 +1,26 @@
+Ovaret channel at typical, steps and a chirp
+.param iph=1n
+.include spice/core.spice
+.include spice/channel.spice
+.include benches/biases.inc
+Vsupply vdd 0 {vdd}
+
+* Light: steady until 15 ms, steps of +30% and -30%, then a 20% chirp from 20 Hz to 1 kHz
+Bph pd 0 I = {iph} * (1 + 0.3*(time > 15m)*(time < 25m) - 0.3*(time > 35m)*(time < 45m)
++ + 0.2*(time > 55m)*sin(2*pi*(20*(time-55m) + 0.5*24500*(time-55m)^2)))
+.include benches/channel_fixture.inc
+.include benches/neighbours.inc
+.include benches/aer_harness.inc
+
+.control
+save v(req_a) v(ack_a) v(reset_a) v(spike) v(xchannel.vlog) v(xchannel.iopl) v(vdd)
+tran 5u 95m
+wrdata typ_waves.dat v(xchannel.vlog) v(spike) v(req_a) v(reset_a)
+let n = length(time)
+let t = time[1,n-1]
+let req_hi = v(req_a) gt 0.9
+let req_rise = req_hi[1,n-1] gt req_hi[0,n-2]
+let events = req_rise * t
+wrdata typ_events.dat events
+.endc
+.end

@@ -1,0 +1,171 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was drawn, by readers who had
+only the specification and the plan and who worked concrete cases through it. Each
+finding below was fixed in the plan or in the circuit. The last column names the bench,
+row or run that covers it, and a run that has not been made yet is marked as such.
+Figures come from ``signoff sim`` runs on the schematic at tt unless another corner is
+named.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The surround state ``vs`` sits one pMOS Vsg below VDD, so a pMOS diffuser would
+       need its gate below VSS at ss, 1.62 V, 0 C. ``vs`` would float, I_S would vanish
+       and the neuron would fire under steady light.
+     - fatal
+     - nMOS diffusers whose gate is an nMOS diode stacked on a pMOS replica of ``vc``,
+       decoupled to VDD.
+     - ``core_dc`` prints ``vs_minus_vc_mv`` (tt, 16 samples: sigma 0.58 mV); the
+       three-corner run is not made yet; ``steady_spikes`` rows.
+   * - 2
+     - A threshold set on the centre current alone sits above the 20% response after
+       subtraction, so ``latency_20pct`` fails.
+     - fatal
+     - Threshold set on the subtracted, rectified response; the surround loads ``vc``
+       lightly.
+     - ``step20`` and ``step30`` print ``peak_ratio``, the membrane peak over the
+       threshold; ``latency_30pct_mismatch``.
+   * - 3
+     - Gate capacitance of the 400 um2 output pair on ``vc`` and ``vs`` was not counted
+       in the state capacitors.
+     - serious
+     - Every gate, junction and wire on a state node counts; the MIM makes up the rest.
+     - ``center_ac`` (tt: 355 Hz).
+   * - 4
+     - Time constants used the nMOS slope; the kit's pMOS has n U_T of 43 to 54 mV at
+       W/L 1.
+     - serious
+     - Translinear pMOS at W/L 5 to 50; tau currents sized from simulation.
+     - ``center_ac``.
+   * - 5
+     - A large loop device loads ``vlog`` and lowers the photoreceptor pole at 100 pA.
+     - serious
+     - Output diode 4/4, loop device W/L 50 (50/1), ``vlog`` at most 200 fF.
+     - ``pr_loop`` prints ``bandwidth_hz`` (2.81 kHz at 100 pA); ``adaptation``.
+   * - 6
+     - The mean deviation of the rectified output is 0/0 once the steady offset exceeds
+       the 1% signal.
+     - serious
+     - Peak deviation of the output low-passed at 0.1 ms, from 10 to 20 ms.
+     - ``tests/ripple_figure.test``; ``ripple_1k``, ``ripple_100k``.
+   * - 7
+     - The neighbours' DC through the horizontal diffusers was under-counted in the
+       offset.
+     - serious
+     - Horizontal weight at most 0.05 of the vertical per side; bench neighbours are
+       cores with their own mismatch.
+     - ``core_offset`` (tt, 16 samples: sigma 1.65%).
+   * - 8
+     - ngspice's default gmin puts about 1 pA of false leakage through each junction on
+       ``vs``.
+     - serious
+     - ``gmin=1e-15`` in the configuration's simulator options.
+     - ``[spice] options`` of ``signoff/ovaret.toml``; ``core_dc`` at fast (not run yet).
+   * - 9
+     - A 1 MHz controller clock makes each channel bench 2 to 7 minutes long.
+     - serious
+     - Channel benches clock at 100 kHz; the ripple bench has no controller.
+     - CI wall time in the README.
+   * - 10
+     - The power table missed the I_T branch and counted the bench's neighbours.
+     - minor
+     - The ``power`` bench measures the channel's own supply branch.
+     - ``power`` (tt: 34.5 nW).
+   * - 11
+     - The high-pass needs about 3 tau_h after power-up before its state settles.
+     - minor
+     - ``rst_n`` low for 5 ms before the 10 ms steady window.
+     - ``step20``, ``step30``.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Each 20 mV supply edge pushes charge into ``iopl`` through the drain capacitance
+       of an uncascoded output device; the rectifier turns it into signal at 100 kHz.
+     - serious
+     - Small pMOS cascodes (1.4/0.4) on both output devices, their gate on the
+       VDD-referenced tau bias, so the output drains follow VDD. The subtracting nMOS
+       mirror is cascoded too. The capacitance from ``iopl`` to VDD-domain nodes is the
+       cascode's drain and overlap, under 1 fF by its size; the drawn core must keep it
+       so.
+     - ``ripple_100k``; the extracted check of ``iopl``'s capacitance waits for the
+       drawn core.
+   * - 13
+     - At a 10 MHz clock the starved comparator holds ``spike`` high for microseconds
+       after ``reset`` rises, and a controller that leaves its refractory count on time
+       alone reports one spike twice.
+     - serious
+     - The controller leaves the refractory state only after 16 clocks and once the
+       synchronised spike is low.
+     - ``tests/cases/aer_smoke.sp`` at 10 MHz (one handshake for a spike held 5.1 us
+       past reset); a 10 MHz channel run is on the pending list.
+
+Changes made while building
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The subtracting nMOS mirror moves 1.4% per 100 mV of drain voltage even at
+       L = 15 um, so ``iopl`` at 0.7 V against a diode at 0.3 V gave 56 pA of offset.
+     - serious
+     - Cascoded mirror, 0.04% per 100 mV.
+     - ``core_dc``.
+   * - 15
+     - Horizontal diffusers of W = 0.42 um carried 0.34 of the vertical diffuser's
+       current instead of 0.1, and the neighbours set a core offset sigma of 6.9%.
+     - serious
+     - Each side is two W/L 1/20 devices in series; the translinear devices were
+       enlarged to cut the pixel spread. Sigma 1.65%.
+     - ``core_offset``.
+   * - 16
+     - The nMOS cascodes of the subtracting mirror shared their gate with the centre
+       tau cell's sink bias, so the swing of ``iopl`` moved the tau current and the
+       centre peak read 501 Hz.
+     - serious
+     - A separate cascode bias. The peak moved to 355 Hz.
+     - ``center_ac``.
+   * - 17
+     - The plan puts the controller inside ``channel``, but a d_cosim instance in a
+       cell netlist cannot name its library, whose path only a bench knows.
+     - minor
+     - ``channel`` has the analog ports ``pd spike reset sl sr`` and the biases; every
+       channel bench places ``aer_cosim`` beside it.
+     - every channel bench.
+   * - 18
+     - The plan wires each neighbour port to the neighbour's surround node, which is
+       internal to its core.
+     - minor
+     - Adjacent pixels abut their ``sr`` and ``sl`` ports, so each link is the two
+       horizontal diffusers in series; each is sized at 0.1 of the vertical so that the
+       link is 0.05.
+     - ``core_offset``, channel benches.

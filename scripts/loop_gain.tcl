@@ -1,0 +1,129 @@
+# Open-loop gain bench
+#
+# Usage: tclsh scripts/loop_gain.tcl TEMPLATE DEVICE TERMINAL
+#
+# The loop is opened at one terminal (d, g, s or b) of one device of the cell
+# netlist that the sign-off tool hands over in $SIGNOFF_NETLIST. That terminal
+# moves to a new node named after the old one with the suffix _open, and the
+# template deck closes the loop again for DC through a large inductor and
+# drives the opened node through a large capacitor. In the template, @NODE@
+# stands for the original node and @OPEN@ for the opened one.
+
+source [file join [file dirname [info script]] deck.tcl]
+
+namespace eval loopgain {
+    variable terminals {d 1 g 2 s 3 b 4}
+}
+
+# Join SPICE continuation lines
+proc loopgain::logical_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Move one terminal of one device to a new node
+# Returns the rewritten netlist and the name of the node that was opened.
+proc loopgain::open_terminal {netlist device terminal} {
+    variable terminals
+    if {![dict exists $terminals $terminal]} {
+        error "terminal must be one of d g s b, not '$terminal'"
+    }
+    set index [dict get $terminals $terminal]
+    set found 0
+    set out {}
+    foreach line [logical_lines $netlist] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] > 4 && [string equal -nocase [lindex $words 0] $device]} {
+            incr found
+            set node [lindex $words $index]
+            lset words $index ${node}_open
+            set line [join $words " "]
+        }
+        lappend out $line
+    }
+    if {$found == 0} {
+        error "device $device is not in the netlist"
+    }
+    if {$found > 1} {
+        error "device $device appears $found times in the netlist"
+    }
+    return [list [join $out \n] $node]
+}
+
+# Put the header, the opened cells and the template together
+proc loopgain::deck {template header cells node} {
+    set lines [split $template \n]
+    set title [lindex $lines 0]
+    set body [join [lrange $lines 1 end] \n]
+    set body [string map [list @NODE@ $node @OPEN@ ${node}_open] $body]
+    return "$title\n.include $header\n.include $cells\n$body\n"
+}
+
+# Keep the figure lines of an ngspice log
+proc loopgain::figures {log} {
+    set out {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            lappend out "$name = $value"
+        }
+    }
+    return $out
+}
+
+proc loopgain::main {argv} {
+    if {[llength $argv] != 3} {
+        error "usage: loop_gain.tcl TEMPLATE DEVICE TERMINAL"
+    }
+    lassign $argv template device terminal
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set dir $::env(SIGNOFF_DIR)
+
+    puts stderr "opening $device at its $terminal terminal"
+    lassign [open_terminal [deck::slurp $::env(SIGNOFF_NETLIST)] $device $terminal] cells node
+    set cellfile [file join $dir cells_open.spice]
+    set channel [open $cellfile w]
+    puts $channel $cells
+    close $channel
+
+    set deckfile [file join $dir loop.sp]
+    set channel [open $deckfile w]
+    puts -nonewline $channel [deck [deck::inline $template [pwd]] $::env(SIGNOFF_HEADER) $cellfile $node]
+    close $channel
+
+    puts stderr "running ngspice on $deckfile"
+    if {[catch {exec ngspice -b $deckfile 2>@1} log]} {
+        puts stderr $log
+        error "ngspice failed"
+    }
+    set logfile [file join $dir loop.log]
+    set channel [open $logfile w]
+    puts $channel $log
+    close $channel
+    if {[regexp -line {^.*(Error|error:|failed).*$} $log bad]} {
+        error "ngspice reported: $bad"
+    }
+    set result [figures $log]
+    if {[llength $result] == 0} {
+        error "no figure in $logfile"
+    }
+    puts [join $result \n]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {loopgain::main $argv} message]} {
+        puts stderr "loop_gain: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,5 @@
+Two-pole test loop, open-loop gain
+.param ctwo=10p
+Xdut probe twopole
+.include benches/loop_measure.inc
+.end

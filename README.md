@@ -1,0 +1,110 @@
+# Ovaret
+
+Ovaret is one pixel channel of an event-based vision sensor in SKY130. It takes the
+photodiode current, compresses it to a log voltage, high-passes it in the log domain so
+that every light level gives the same contrast response, splits it into a centre and a
+delayed surround, subtracts them, rectifies the difference and integrates it in a leaky
+integrate-and-fire neuron. Each spike leaves the channel as a four-phase request and
+acknowledge handshake.
+
+Its main figure is supply immunity. Every state capacitor returns to the source rail of
+its own tau cell, and the photoreceptor output is referenced to VDD, so 20 mV of supply
+ripple reaches the filters only as common mode.
+
+```
+            VDD-referenced log domain (pMOS, caps to VDD)                    VSS-referenced current domain
+ photodiode  +--------------+ vlog +-----------+ vt  +------------------+ iopl +-----------+ irect +---------+ spike +-----------+ req
+ (bench) --->| photoreceptor|----->| highpass  |---->| lowpass_pair     |----->| rectifier |------>| neuron  |------>| aer       |---> arbiter
+   pd        | nMOS CS amp, |      | T_C,      |     | E_C centre vc,   |      | full-wave |       | LIF,    |<------| handshake |<--- ack
+             | nMOS feedback|      | I_b Iph / |     | surround vs via  |      | current   |       | reset   | reset | (SV, clk) |
+             | pMOS out 4/4 |      | LPF(Iph)  |     | nMOS diffusers,  |      |           |       |         |       +-----------+
+             +--------------+      +-----------+     | I_C - I_S        |      +-----------+       +---------+
+                                                     +------------------+
+                                   \____________ core ____________/
+```
+
+## Results
+
+Every figure below is from the transistor schematic, simulated in ngspice with the kit's
+models by `signoff sim signoff/ovaret.toml BENCH --corner tt` (1.8 V, 25 C). Mismatch
+figures use the kit's `tt_mm` section with seeds 1 to 16. Nothing has been extracted yet:
+the rows that the specification sets on the extracted core are shown here on the
+schematic and stay open in `signoff/pending` until the core is drawn. Corner figures are
+in `signoff/pending` and in the sign-off report (`build/signoff/ovaret/report.json`).
+
+| figure | limit | tt, schematic |
+|---|---|---|
+| first spike after a 20% step at 1 nA | at most 2 ms | 0.43 ms |
+| spikes in 10 ms of steady light at 1 nA | 0 | 0 |
+| centre band-pass peak | 180 to 420 Hz | 355 Hz |
+| rectified step peak, largest over smallest, 100 pA to 10 nA | at most 2 | 1.70 |
+| centre-minus-surround offset sigma, 16 samples | at most 3% | 1.65% |
+| quiescent power | at most 150 nW (stretch 75) | 34.5 nW |
+| photoreceptor phase margin at 100 pA | at least 45 deg | 58.0 deg |
+| photoreceptor bandwidth at 100 pA | at least 2 kHz (plan) | 2.81 kHz |
+
+The ripple figures, the model's agreement, the logic's bench, reset test and flow, the
+drawn core and the planted faults are not built or not met yet; `signoff/pending` lists
+each with its reason.
+
+## Running it
+
+You need the tools of the `chip` machine: ngspice 45 with XSPICE and `vlnggen`,
+Verilator, Tcl 8.6 with tcllib, and the SKY130 kit in `$PDK_ROOT`. The project also needs
+`signoff`, the sign-off command installed on the machine. It judges every bench, corner
+and mismatch sample against the specification's locked rows. Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
+pending list.
+
+On a fresh machine, these two commands run the channel at typical and pass the tests:
+
+```
+bash .ci/install && make typ
+bash .ci/run
+```
+
+`make typ` runs the whole channel at tt for 95 ms, with contrast steps and a chirp into
+the photodiode and spikes out through the handshake, prints a table of the events and
+writes `doc/typ_waves.png`. `.ci/run` installs what it needs, builds the controller,
+runs the project's own tests, runs `signoff run` on `signoff/ovaret.toml` and prints the
+pending list.
+
+| target | what it does |
+|---|---|
+| `make build` | compiles the handshake controller for ngspice with `vlnggen` into `build/` |
+| `make typ` | the whole channel at typical, with a results table and a plot |
+| `make corners` | every bench at tt, slow and fast, with the mismatch runs |
+| `make test` | the project's tests and the whole sign-off |
+| `make layout`, `make model`, `make aer` | not built yet; each says so and fails |
+
+CI's wall time on an 8-core machine is recorded in `doc/design_notes.md`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `spice/` | one block a file: `photoreceptor`, `highpass`, `lowpass_pair`, `rectifier`, `neuron`, and the levels `core` and `channel` |
+| `rtl/` | `aer_handshake.sv`, the controller, and `aer_cosim.sv`, its d_cosim wrapper |
+| `benches/` | the ngspice benches named after the figures they print, and their shared fixtures |
+| `scripts/` | Tcl: the ripple figure, the open-loop gain bench and the typical run |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | Tcl tests of the project's own measurements; `tests/cases/` holds their inputs |
+| `doc/` | design notes, the design review and plots |
+
+## Bench currents
+
+Biases are bench currents into diode-connected devices. Sunk currents come down through
+the channel's own diodes and sourced ones start on the channel's supply branch, so the
+power figure counts them all.
+
+| port | block | current | direction |
+|---|---|---|---|
+| `ibias` | photoreceptor | 4 nA | sunk |
+| `ibtau` | highpass | 50 pA | sunk |
+| `ibout` | highpass | 1 nA | sourced |
+| `ibtau` | lowpass_pair | 380 pA | sunk |
+| `ibsur` | lowpass_pair | 350 pA | sunk |
+| `ibdiff` | lowpass_pair | 100 pA | sourced |
+| `ibias` | rectifier | 200 pA | sunk |
+| `ibtau` | neuron | 100 pA | sunk |
+| `ibthr` | neuron | 120 pA | sourced |

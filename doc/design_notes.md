@@ -1,0 +1,90 @@
+# Design notes
+
+Each note records a design failure met while building the first cut of the channel: what
+failed, why, and what fixed it. Unless a note says otherwise, the figures come from
+ngspice at tt (1.8 V, 25 C) on the schematic, either from plain decks during block design
+or from `signoff sim signoff/ovaret.toml BENCH --corner tt`.
+
+## Run time of a step bench
+
+One `step30` run at tt (20 ms of the whole channel with two neighbour pixels and the
+controller clocked at 100 kHz) took 194 s and 88,029 time points, with seven other ngspice
+runs sharing the 8 cores. A `step20` run took 188 s. This is three times the plan's
+budget of one minute. The step rows cost 19 runs (three corners and 16 mismatch
+samples), so they take about 8 minutes of CI on 8 cores.
+
+## Bias ports left on internal nets
+
+The first netlists of the highpass and the low-pass pair put their reference diodes on
+internal nets named after the bias, while the ports carried other names. The bench
+currents then fed nothing, and the operating point gave a `vt` only 0.40 V below VDD.
+The reference diodes now sit on the port nets themselves.
+
+## Subthreshold output conductance of the nMOS mirrors
+
+The subtracting nMOS mirror (W/L 20/15) moved 1.4% for each 100 mV of drain voltage. With
+`iopl` at 0.7 V and the mirror diode at 0.3 V, I_C - I_S read -56 pA under steady light
+with no mismatch. A cascode on each side of the mirror cut this to 0.04% per 100 mV and
+the offset to 2 pA. The first cascode bias, shared with the tau cell's nMOS reference,
+left the mirror at a drain voltage of 50 mV; cascodes of W/L 40 raised it to 130 mV.
+
+## Highpass state follower at 40 degrees
+
+The follower that holds the source node of the highpass state loop had a phase margin of
+38 to 44 degrees over the corners with no compensation. 50 fF of MIM from its shunt gate
+to VDD raised it to 85 degrees (`hp_loop_state`).
+
+## Ratios across device geometries
+
+Current ratios between devices of different width or length were far from W/L. A
+pMOS copy of W/L 0.42/4.2 under a diode of 4/4 carried 332 pA instead of 20 pA, an nMOS
+of 0.42/8.4 carried 0.34 of a 1/2 diffuser instead of 0.1, and a 1/20 nMOS carried 0.2.
+Ratios that matter are therefore built from units of one geometry, repeated in series or
+in parallel, and every remaining ratio was checked in simulation.
+
+## Neighbour coupling through the horizontal diffusers
+
+With horizontal diffusers of 0.42/8.4, the neighbours' surround nodes pulled `vs` away
+from `vc` by 2.8 mV (sigma), and the centre-minus-surround offset sigma over 16 samples
+was 6.9%, against 1.3% with the neighbours removed. Each side now has two 1/20 devices in
+series (0.1 of the vertical diffuser, so 0.05 for a link of two abutting pixels), and the
+translinear devices of the highpass and centre cells were enlarged to cut the spread of
+`vc` between pixels. The offset sigma is now 1.65% (`core_dc`, 16 samples).
+
+## Output swing coupled into the centre's tau current
+
+`center_ac` first read a centre peak of 501 Hz, where a bench with an ideal 0.7 V on `iopl`
+read 355 Hz. Near zero current the rectifier input is a high-impedance node, so `iopl`
+swings with the signal, and the gates of the W/L 40 nMOS cascodes coupled that swing into
+the nMOS tau reference that also sets the centre cell's follower current. The cascodes
+now have a bias node of their own, and the peak reads 355 Hz.
+
+## Neuron that started from an empty membrane
+
+The first neuron emptied its tau cell by pulling the state to VDD. Restarting from zero
+current, the follower of the cell left regulation, the state slewed at the rate the
+follower's shunt allowed, and the first spike for a 100 pA input came 0.75 ms after the
+step instead of 0.1 ms. Widening the translinear pair sped up the slew but made the state
+overshoot, so 40 pA, below the threshold, fired the neuron. The filter is now stopped
+during reset and its state held at a quarter of the threshold, and a floor of a quarter
+of the threshold is added to the input, so the membrane never falls to where the follower
+leaves regulation. The effective threshold on the rectified current is then 58 pA at tt,
+67 pA at slow and 49 pA at fast for a bench threshold of 110 pA (slow ramp, plain
+decks), and the bench now sets 120 pA.
+
+## Leakage of minimum-length logic devices at ff, 70 C
+
+With minimum-length inverters in the neuron, its supply current at ff, 1.98 V, 70 C was
+23 nA with reset high: the output inverter's input sat between the rails, held only by
+picoamp currents, and both of its devices leaked about 20 nA. The inverters now use 1 um
+devices, and the neuron draws 1.0 nA there.
+
+## Surround shifted by supply edges at 100 kHz
+
+The first ripple run read 0.24 at 1 kHz and 1.86 at 100 kHz. The 100 kHz ripple shifted
+`vs` by 0.28 mV against VDD, an I_S error of about 8 pA. Removing the horizontal
+diffusers removed the shift, and an ideal VDD-referenced gate for them did not, so the
+cause was the diffuser chain's own nodes: the nodes between the series diffusers and the
+port nodes had capacitance only to the substrate, each edge dragged them, and the
+exponential diffusers rectified the transients. 100 fF of MIM from each chain node to
+VDD removed the shift in a plain deck (`vs` within 20 uV of its steady level).
