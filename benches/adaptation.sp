@@ -27,13 +27,12 @@ foreach light 100p 1n 10n
   let rect = i(vprobe) * after
   let peak = vecmax(rect)
   let base = i(vprobe)[0]
-  let rise = peak - base
-  if rise <= 0
+  if peak <= base
     echo "error: no rectified response at $light"
     quit 1
   end
-  let peaks[index] = rise
-  echo "peak at $light: $&rise A"
+  let peaks[index] = peak
+  echo "peak at $light: $&peak A over $&base A before the step"
   let index = index + 1
 end
 let peak_ratio = vecmax(peaks) / vecmin(peaks)

@@ -1,10 +1,10 @@
 * Handshake controller harness
 
-* Clock rate
-* A bench that clocks at another rate sets .param fclk after this include.
-* The last definition wins, so this default also hides any fclk set ahead
-* of the include.
-.param fclk=100k
+* Clock rate and power-up reset
+* A bench that clocks at another rate, or holds rst_n low for another time,
+* sets .param fclk or trst after this include. The last definition wins, so
+* these defaults also hide any value set ahead of the include.
+.param fclk=100k trst=5m
 
 * Controller
 * The node order follows aer_cosim: in = {clk, rst_n, spike, ack} and
@@ -19,6 +19,8 @@ aaer_controller [ clk_d rstn_d spike_d ack_d ] [ req_d reset_d ] aer_controller
 * Bridges
 .model aer_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model aer_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
+* Load the neuron output as a logic input would
+Caer_spike spike 0 5f
 aaer_inputs [ clk_a rstn_a spike ack_a ] [ clk_d rstn_d spike_d ack_d ] aer_adc
 aaer_outputs [ req_d reset_d ] [ req_a reset_o ] aer_dac
 
@@ -34,7 +36,7 @@ raer_clk clk_s clk_a 1k
 caer_clk clk_a 0 5f
 
 * Hold reset through power-up
-vaer_rstn rstn_s 0 pwl(0 0 5m 0 5.000005m {vdd})
+vaer_rstn rstn_s 0 pwl(0 0 {trst} 0 {trst+5n} {vdd})
 raer_rstn rstn_s rstn_a 1k
 caer_rstn rstn_a 0 5f
 

@@ -43,9 +43,9 @@ echo "latency_ms = $&latency_ms"
 * The neuron trips where its membrane crosses the threshold, so the membrane
 * view at the first request's spike is the threshold in the same units.
 let window = (time gt tstep) * (time lt tstep + 4m)
-let membrane_peak_pa = vecmax(v(obs) * window)
+let membrane_peak_pa = 1e6 * vecmax(v(obs) * window)
 let before = time lt first
-let at_spike = vecmax(v(obs) * before * (time gt tstep))
+let at_spike = 1e6 * vecmax(v(obs) * before * (time gt tstep))
 let peak_ratio = membrane_peak_pa / at_spike
 echo "membrane_peak_pa = $&membrane_peak_pa"
 echo "peak_ratio = $&peak_ratio"

@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan of the channel was reviewed before any circuit was drawn, by readers who had
-only the specification and the plan and who worked concrete cases through it. Each
-finding below was fixed in the plan or in the circuit. The last column names the bench,
-row or run that covers it, and a run that has not been made yet is marked as such.
-Figures come from ``signoff sim`` runs on the schematic at tt unless another corner is
-named.
+only the specification and the plan and who worked concrete cases through it. The
+changes made while building were reviewed again in the same way, by a reader who had
+only the specification, the plan and a description of the changes, and who worked by
+reading and arithmetic. Each finding below was fixed in the plan or in the circuit, or is
+marked as open. The last column names the bench, row or run that covers it, and a run
+that has not been made yet is marked as such. Figures come from ``signoff sim`` runs on
+the schematic at tt unless another corner is named.
 
 Findings on the plan
 --------------------
@@ -154,6 +156,13 @@ Changes made while building
      - serious
      - A separate cascode bias. The peak moved to 355 Hz.
      - ``center_ac``.
+   * - 16a
+     - Supply edges at 100 kHz dragged the nodes of the horizontal diffuser chain, which
+       had capacitance only to the substrate; the diffusers rectified the transients and
+       moved ``vs`` by 0.28 mV, a ripple ratio of 1.86.
+     - serious
+     - 100 fF of MIM from each chain node and port to VDD. Ratio 0.16 at tt.
+     - ``ripple_100k``.
    * - 17
      - The plan puts the controller inside ``channel``, but a d_cosim instance in a
        cell netlist cannot name its library, whose path only a bench knows.
@@ -169,3 +178,65 @@ Changes made while building
        horizontal diffusers in series; each is sized at 0.1 of the vertical so that the
        link is 0.05.
      - ``core_offset``, channel benches.
+
+Review of the changes
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The rectifier built from two nMOS diodes and a common gate rests ``iopl`` at
+       0.11 V at ff, 1.98 V, 70 C, below the compliance of the cascoded surround mirror,
+       so negative lobes are lost there (confirmed: 0.08 V in ``adaptation`` at fast).
+     - fatal
+     - The rectifier holds ``iopl`` with an amplifier against a pMOS-diode reference
+       (0.52 to 0.76 V over the corners), with its own loop-gain row.
+     - ``rect_stability``; ``adaptation`` and ``ripple`` at fast.
+   * - 20
+     - The output-pair cascodes on the centre tau bias leave too little drain voltage on
+       the output pair, and the small cascodes add offset.
+     - serious
+     - None yet: the tau bias diode is W/L 1/30, which leaves 154 mV on the output
+       devices at tt, and the offset sigma stays under the limit (2.15% tt, 2.36% slow).
+       The drain voltages at the corners are not printed yet.
+     - ``core_offset``.
+   * - 21
+     - Each tau cell adds uncascoded domain crossings; their drain conductance and the
+       capacitance mirrored onto the state nodes turn supply edges into state error.
+     - serious
+     - Open. The ripple rows are met at tt (0.22 and 0.16), slow and fast on the
+       schematic; cascodes on the crossings wait for the drawn core.
+     - ``ripple_1k``, ``ripple_100k``.
+   * - 22
+     - At a 10 MHz clock the reset lasts about 2 us, too short to bring the membrane back
+       from the threshold, so a step gives a burst of spikes. Each spike is still reported
+       once.
+     - serious
+     - Open. A stronger reset hold, or a refractory time that does not scale with the
+       clock, is the next step.
+     - ``events_per_spike_10mhz`` counts requests per spike at 10 MHz.
+   * - 23
+     - ``vlog`` carries both translinear input devices of the highpass, more than the
+       single device the photoreceptor's loop bench loaded it with.
+     - minor
+     - ``pr_loop`` now loads ``vlog`` with both devices and the wire, returned to VDD.
+     - ``pr_stability``, ``bandwidth_hz``.
+   * - 24
+     - Four 1/20 diffusers in series would weigh 0.025 of the 1/2 vertical diffuser.
+     - minor
+     - None needed: the simulated ratio of one 1/20 device is 0.2, not 0.1, so a link is
+       0.05.
+     - plain-deck measurement; ``core_offset``.
+   * - 25
+     - The neuron's ``spike`` drove an unloaded bridge.
+     - minor
+     - 5 fF on ``spike`` in the controller harness; ``reset`` was already driven through
+       1 kohm with 5 ns edges.
+     - every channel bench.

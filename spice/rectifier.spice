@@ -1,27 +1,45 @@
-* Absolute-value rectifier
+* Absolute-value current rectifier
+
 .subckt rectifier iopl irect ibias vdd vss
 
-* replica bias, sunk by the bench
-XMbr ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMbc vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ 1/10 of the bench current
-XMnr vbn vbn xr vss sky130_fd_pr__nfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 40 x Mcg
-XMrt xr xr xm1 vss sky130_fd_pr__nfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 40 x the diode stack
-XMrb xm1 xm1 vss vss sky130_fd_pr__nfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XCbp ibias vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* bias reference, bench sinks ibias
+XMpb1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb3 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCpb ibias vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* positive input sinks into a stack of two diodes
-XMpt iopl iopl pm1 vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ the stack keeps iopl 0.2 to 0.8 V
-XMpb pm1 pm1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMpo po pm1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMpc irect iopl po vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ holds po at pm1
+* input level
+XMrf1 rf1 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrf2 rf2 ibias rf1 vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrf3 rf3 ibias rf2 vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrf4 vref ibias rf3 vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMv vss vss vref vref sky130_fd_pr__pfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pMOS diode to VSS: its spread over corners is half that of two stacked nMOS diodes
+XCvr vref vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* negative input drawn through a common gate
-XMcg dn vbn iopl vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ the standing current is I_ref / 400
-XMdn dn dn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMcn fn dn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ long, drain on a VSS node
-XMnt fn fn nm vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMnb nm nm vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMno no nm vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMnc irect fn no vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-.ends rectifier
+* input amplifier
+XMt1 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa gp iopl tail vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short channels hold the gain near 10, so iopl stays the dominant pole
+XMb om vref tail vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMm1 om om vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMm2 gp om vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* gate shift for the sourcing follower
+XMr gn ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsf vss gp gn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same length as Mp, so the standing current of the pair tracks the pMOS threshold
+
+* followers on iopl
+XMp dn gp iopl vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short pMOS keeps gp above 0.2 V at 300 pA
+XMn dp gn iopl vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* negative branch into the output diode
+XMdp dp dp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpc dn dp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output mirror
+XMdo dn dn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gates: the diode swings 0.17 V on the signal current alone
+XMo oc dn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMc irect vref oc vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends

@@ -34,18 +34,21 @@ in `signoff/pending` and in the sign-off report (`build/signoff/ovaret/report.js
 
 | figure | limit | tt, schematic |
 |---|---|---|
-| first spike after a 20% step at 1 nA | at most 2 ms | 0.43 ms |
+| first spike after a 20% step at 1 nA | at most 2 ms | 0.31 ms |
 | spikes in 10 ms of steady light at 1 nA | 0 | 0 |
+| first spike after a 30% step, 16 mismatch samples | at most 5 ms | CORE30 |
 | centre band-pass peak | 180 to 420 Hz | 355 Hz |
-| rectified step peak, largest over smallest, 100 pA to 10 nA | at most 2 | 1.70 |
-| centre-minus-surround offset sigma, 16 samples | at most 3% | 1.65% |
-| quiescent power | at most 150 nW (stretch 75) | 34.5 nW |
+| rectified step peak, largest over smallest, 100 pA to 10 nA | at most 2 | 1.64 |
+| ripple at 1 kHz over 1% contrast | at most 1 (stretch 0.25) | 0.18 |
+| ripple at 100 kHz over 1% contrast | at most 1 (stretch 0.25) | 0.078 |
+| centre-minus-surround offset sigma, 16 samples | at most 3% | COREOFF |
+| quiescent power | at most 150 nW (stretch 75) | 40.6 nW |
 | photoreceptor phase margin at 100 pA | at least 45 deg | 58.0 deg |
-| photoreceptor bandwidth at 100 pA | at least 2 kHz (plan) | 2.81 kHz |
+| photoreceptor bandwidth at 100 pA | at least 2 kHz (plan) | 2.30 kHz |
 
-The ripple figures, the model's agreement, the logic's bench, reset test and flow, the
-drawn core and the planted faults are not built or not met yet; `signoff/pending` lists
-each with its reason.
+The model's agreement, the logic's bench, reset test and flow, the drawn core and the
+planted faults are not built yet, and some rows are missed at the slow or fast corner;
+`signoff/pending` lists each with its reason and best figure.
 
 ## Running it
 

@@ -88,3 +88,15 @@ cause was the diffuser chain's own nodes: the nodes between the series diffusers
 port nodes had capacitance only to the substrate, each edge dragged them, and the
 exponential diffusers rectified the transients. 100 fF of MIM from each chain node to
 VDD removed the shift in a plain deck (`vs` within 20 uV of its steady level).
+
+## Rectifier input below the mirror's knee at ff, 70 C
+
+A rectifier without an amplifier, a stack of two nMOS diodes for positive input and an
+nMOS common gate for negative input, rested `iopl` at 0.34 V at tt but at 0.11 V at ff,
+1.98 V, 70 C, where nMOS diodes at picoamperes drop almost nothing. The cascoded surround
+mirror then ran in triode, `iopl` sat at 0.08 V, the negative lobes were lost, and
+`adaptation` read 3.2 and the 1% contrast reference in `ripple` only 0.54 pA. A stack of
+three diodes still rested at 0.18 V at ff. The rectifier now regulates `iopl` with a
+pMOS-input amplifier against a pMOS diode to VSS, which holds it at 0.52 to 0.76 V over
+the three corners, and drives a sinking and a sourcing follower. Its loop has a row of
+its own (`rect_stability`). The same bench at fast then read ratios of 0.17 and 0.42.
