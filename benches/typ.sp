@@ -16,11 +16,5 @@ Bph pd 0 I = {iph} * (1 + 0.3*(time > 15m)*(time < 25m) - 0.3*(time > 35m)*(time
 save v(req_a) v(ack_a) v(reset_a) v(spike) v(xchannel.vlog) v(xchannel.iopl) v(vdd)
 tran 5u 95m
 wrdata typ_waves.dat v(xchannel.vlog) v(spike) v(req_a) v(reset_a)
-let n = length(time)
-let t = time[1,n-1]
-let req_hi = v(req_a) gt 0.9
-let req_rise = req_hi[1,n-1] gt req_hi[0,n-2]
-let events = req_rise * t
-wrdata typ_events.dat events
 .endc
 .end

@@ -3,23 +3,23 @@
 
 * tau current reference, sunk by the bench
 XMtr ibtau ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ W/L 1/30 also sets the cascode gates
-XMtc ntau ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMtn ntau ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMtc ntau ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ copy of the tau reference
+XMtn ntau ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ nMOS reference for the follower sink
 XCtp ibtau vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias against edges
-XCtn ntau vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCtn ntau vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias to VSS
 
 * cascode bias of the subtracting mirror
 * Kept off ntau, because the cascode gates couple the iopl swing into their bias.
-XMqc ncas ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMqn ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XCqn ncas vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XMqc ncas ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ copy of the tau reference
+XMqn ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ cascode bias diode
+XCqn ncas vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias to VSS
 
 * centre state vc = LPF(vt), E_C
 XMsc sc xc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ shunt of the follower, 2 I_tau
 XMhc xc vc sc vdd sky130_fd_pr__pfet_01v8 W=80 L=2 ad=23.2 as=23.2 pd=161 ps=161 $ W/L 40 keeps sc about 80 mV below VDD
 XMkc xc ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ forces I_tau through Mhc
 XMlc dc vt sc vdd sky130_fd_pr__pfet_01v8 W=80 L=2 ad=23.2 as=23.2 pd=161 ps=161 $ matches Mhc
-XMdc dc dc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMdc dc dc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ diode of the pull-down mirror
 XMmc vc dc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ long, drain on a VDD node
 XMpc vc ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ charges vc with I_tau
 XCxc xc vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ follower compensation, 50 fF
@@ -28,33 +28,33 @@ XCc vc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ C_c is 3 pF with the output ga
 * surround replica of vc and diffuser gate
 XMrp ibsur ibsur vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=6.4 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ output pair density at I_b / 4
 XMdd ibdiff ibdiff ibsur vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 4 x the vertical diffuser
-XCrp ibsur vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCrp ibsur vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the replica to VDD
 XCdd ibdiff vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ tracks vc, so decoupled to VDD
 
 * diffusers, sharing the vs diffusion
 XMdv vc ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ vertical, 1 nS gives tau_s 1 ms on C_s
 XMdl1 sl ibdiff dl vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ horizontal: two in series are 0.1 of the vertical
-XMdl2 dl ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMdr1 sr ibdiff dr vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMdr2 dr ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMdl2 dl ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ second half of the side
+XMdr1 sr ibdiff dr vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ as Mdl1
+XMdr2 dr ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ as Mdl1
 
 * hold the diffuser chain to VDD
 * Without these the chain nodes see only the substrate, each supply edge drags
 * them, and the diffusers rectify the transients into a shift of vs.
-XCdl dl vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCdr dr vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCsl sl vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCsr sr vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCdl dl vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF per chain node
+XCdr dr vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as XCdl
+XCsl sl vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as XCdl
+XCsr sr vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as XCdl
 
 * output pair with small cascodes
 XMoc nc vc vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=6.4 ad=18.6 as=18.6 pd=129 ps=129 $ 400 um2 for matching
-XMos ns vs vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=6.4 ad=18.6 as=18.6 pd=129 ps=129
+XMos ns vs vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=6.4 ad=18.6 as=18.6 pd=129 ps=129 $ matches Moc
 XMkcc iopl ibtau nc vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.4 ad=0.41 as=0.41 pd=3.4 ps=3.4 $ small, keeps iopl off the output drain
-XMkcs dmc ibtau ns vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.4 ad=0.41 as=0.41 pd=3.4 ps=3.4
+XMkcs dmc ibtau ns vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.4 ad=0.41 as=0.41 pd=3.4 ps=3.4 $ matches Mkcc
 
 * subtract I_S through a cascoded mirror
 XMdm dm dmc vss vss sky130_fd_pr__nfet_01v8 W=20 L=15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 300 um2 for matching
-XMmm dmo dmc vss vss sky130_fd_pr__nfet_01v8 W=20 L=15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMmm dmo dmc vss vss sky130_fd_pr__nfet_01v8 W=20 L=15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ matches Mdm
 XMcd dmc ncas dm vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ cascodes: 1.4 %/100 mV without them
-XMco iopl ncas dmo vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMco iopl ncas dmo vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ matches Mcd
 .ends lowpass_pair

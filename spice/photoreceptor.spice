@@ -3,8 +3,8 @@
 .subckt photoreceptor pd vlog ibias vdd vss
 
 * Load bias
-XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCB ibias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the load
+XCB ibias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds the bias to VDD
 
 * Amplifier
 XML vamp ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long: 20 mV on its drain moves it by 0.03%
@@ -15,11 +15,11 @@ XCC vamp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: 57 deg at 100 pA tog
 * A single nfet of any length moves 0.25% to 0.4% for 20 mV on its drain. The wide upper device
 * holds the drain of the long pair 0.11 V to 0.16 V above pd and takes the vlog swing itself.
 * The pair is one W/L 1/40 device drawn as two because the models stop at L = 20 um.
-XMF1 mid vamp pd vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF2 cas vamp mid vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC vlog vamp cas vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF1 mid vamp pd vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long pair with Mf2 is one W/L 1/40 device
+XMF2 cas vamp mid vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ models stop at L = 20 um
+XMC vlog vamp cas vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide: holds the long pair 0.11 to 0.16 V above pd
 
 * Output diode
-XMO vlog vlog vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO vlog vlog vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/4 output diode, vlog carries the log of the photocurrent
 
 .ends photoreceptor
