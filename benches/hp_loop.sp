@@ -3,7 +3,7 @@ Ovaret highpass follower loops, open-loop gain
 Vdd vdd 0 {vdd}
 
 * photoreceptor output diode at the mean light
-XMpd vlog vlog vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMpd vlog vlog vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=1.2 ad=3.48 as=3.48 pd=24.6 ps=24.6
 Iph vlog 0 {iph}
 Cvlog vlog vdd 150f
 

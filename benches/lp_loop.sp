@@ -3,7 +3,7 @@ Ovaret centre follower loop, open-loop gain
 Vdd vdd 0 {vdd}
 
 * highpass output diode at I_b
-XMvt vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=6.4 ad=18.6 as=18.6 pd=129 ps=129
+XMvt vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=12.8 L=6.4 ad=3.7 as=3.7 pd=26.2 ps=26.2
 Ivt vt 0 {iout}
 
 * device under test and its biases

@@ -12,7 +12,7 @@ XD1 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 Iph pd 0 dc {iph} ac 0
 Itest 0 pd dc 0 ac 1
 XMH hpf_drain vlog hpf_source vdd sky130_fd_pr__pfet_01v8 W=50 L=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMS hpf_drain vlog hpf_source vdd sky130_fd_pr__pfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS hpf_drain vlog hpf_source vdd sky130_fd_pr__pfet_01v8 W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 Cwire vlog vdd 20f
 
 * Copy with the amplifier output held
@@ -24,7 +24,7 @@ XD2 0 pd_held sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 Iph_held pd_held 0 dc {iph}
 Itest_held 0 pd_held dc 0 ac 1
 XMH_held hpf_drain vlog_held hpf_source vdd sky130_fd_pr__pfet_01v8 W=50 L=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMS_held hpf_drain vlog_held hpf_source vdd sky130_fd_pr__pfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS_held hpf_drain vlog_held hpf_source vdd sky130_fd_pr__pfet_01v8 W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 Cwire_held vlog_held vdd 20f
 Chold xheld.vamp 0 1
 

@@ -234,6 +234,13 @@ Review of the changes
      - None needed: the simulated ratio of one 1/20 device is 0.2, not 0.1, so a link is
        0.05.
      - plain-deck measurement; ``core_offset``.
+   * - 25a
+     - The rectified step peak grew with the light level, 2.23 times from 100 pA to 10 nA
+       at ff, 70 C, because the 4/4 output diode leaves weak inversion at 10 nA.
+     - serious
+     - Output diode W/L 10; I_b 200 pA with a W/L 2 ``vt`` diode, so the centre current is
+       unchanged; state pair W/L 25. 1.73 at fast.
+     - ``adaptation``.
    * - 25
      - The neuron's ``spike`` drove an unloaded bridge.
      - minor

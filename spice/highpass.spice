@@ -14,9 +14,9 @@ XCbn ibout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias to VSS
 
 * low-pass state vh = LPF(vlog), tau_h = C_h n U_T / I_tau
 XMsa sa xa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ shunt of the follower, 2 I_tau
-XMha xa vh sa vdd sky130_fd_pr__pfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ W/L 5 keeps sa 80 mV below VDD at 100 pA light
+XMha xa vh sa vdd sky130_fd_pr__pfet_01v8 W=25 L=1 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ W/L 25 keeps sa 40 mV below VDD at 100 pA light
 XMka xa ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ forces I_tau through Mha
-XMla da vlog sa vdd sky130_fd_pr__pfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matches Mha, carries I_tau Iph / I_h
+XMla da vlog sa vdd sky130_fd_pr__pfet_01v8 W=25 L=1 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ matches Mha, carries I_tau Iph / I_h
 XMda da da vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ diode of the pull-down mirror
 XMma vh da vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ long, drain on a VDD node
 XMpa vh ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ charges vh with I_tau
@@ -25,7 +25,7 @@ XCh vh vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ C_h with the gates of Mha and 
 
 * normalised output I_T = I_b Iph / I_h
 XMsb sb xb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ shunt carries I_b + I_T
-XMhb xb vh sb vdd sky130_fd_pr__pfet_01v8 W=50 L=1 ad=14.5 as=14.5 pd=101 ps=101 $ W/L 50 keeps sb 40 to 180 mV below VDD
+XMhb xb vh sb vdd sky130_fd_pr__pfet_01v8 W=50 L=1 ad=14.5 as=14.5 pd=101 ps=101 $ W/L 50 keeps sb 25 to 180 mV below VDD
 XMkb xb ibout vss vss sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ forces I_b through Mhb
 XMlb db vlog sb vdd sky130_fd_pr__pfet_01v8 W=50 L=1 ad=14.5 as=14.5 pd=101 ps=101 $ loop device on vlog, matches Mhb
 XCxb xb vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ follower compensation, 50 fF
@@ -33,5 +33,5 @@ XCxb xb vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ follower compensation, 50 fF
 * return I_T to a VDD diode
 XMdb db db vss vss sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ diode of the I_T mirror
 XMmb vt db vss vss sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ long, drain on vt
-XMvt vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=6.4 ad=18.6 as=18.6 pd=129 ps=129 $ same as the output pair, so I_C follows I_T
+XMvt vt vt vdd vdd sky130_fd_pr__pfet_01v8 W=12.8 L=6.4 ad=3.7 as=3.7 pd=26.2 ps=26.2 $ W/L 2 at 200 pA is the output pair's density at 1 nA, so I_C is 5 I_T
 .ends highpass

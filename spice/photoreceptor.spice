@@ -20,6 +20,6 @@ XMF2 cas vamp mid vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 p
 XMC vlog vamp cas vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide: holds the long pair 0.11 to 0.16 V above pd
 
 * Output diode
-XMO vlog vlog vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/4 output diode, vlog carries the log of the photocurrent
+XMO vlog vlog vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 10 stays in weak inversion to 10 nA, so the log slope holds over the light range
 
 .ends photoreceptor

@@ -34,12 +34,12 @@ XMp dn gp iopl vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.18 ad=0.145 as=0.145 pd=1.5
 XMn dp gn iopl vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: little capacitance on iopl
 
 * negative branch into the output diode
-XMdp dp dp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L = 2 um matches the mirror copy
-XMpc dn dp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches Mdp
+XMdp dp dp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 um2: gain error under 5% in mismatch
+XMpc dn dp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Mdp
 
 * output mirror
-XMdo dn dn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gates: the diode swings 0.17 V on the signal current alone
-XMo oc dn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches Mdo
+XMdo dn dn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 um2: a 0.25 um2 pair spread the gain from 0.4 to 3 in mismatch
+XMo oc dn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Mdo
 XMc irect vref oc vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on vref keeps oc at the diode voltage
 
 .ends

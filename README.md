@@ -104,7 +104,7 @@ power figure counts them all.
 |---|---|---|---|
 | `ibias` | photoreceptor | 4 nA | sunk |
 | `ibtau` | highpass | 50 pA | sunk |
-| `ibout` | highpass | 1 nA | sourced |
+| `ibout` | highpass | 200 pA | sourced |
 | `ibtau` | lowpass_pair | 380 pA | sunk |
 | `ibsur` | lowpass_pair | 350 pA | sunk |
 | `ibdiff` | lowpass_pair | 100 pA | sourced |

@@ -100,3 +100,25 @@ three diodes still rested at 0.18 V at ff. The rectifier now regulates `iopl` wi
 pMOS-input amplifier against a pMOS diode to VSS, which holds it at 0.52 to 0.76 V over
 the three corners, and drives a sinking and a sourcing follower. Its loop has a row of
 its own (`rect_stability`). The same bench at fast then read ratios of 0.17 and 0.42.
+
+## Rectifier gain spread in mismatch
+
+The first sign-off run of the regulated rectifier failed `steady_spikes_mismatch`: sample
+9 fired 23 times under steady light, and over the 16 samples the membrane view of a 30%
+step ranged from 66 to 552 pA. The rectifier's output mirrors were 0.5/0.5 and 0.5/2 um,
+picked for speed, whose threshold spread moves a picoampere mirror by tens of percent.
+They are now 2/8 um on both the nMOS and the pMOS side.
+
+## Step peak grew with the light level
+
+`adaptation` read 2.23 at ff, 1.98 V, 70 C (1.64 at tt). The 4/4 output diode of the
+photoreceptor leaves weak inversion towards 10 nA, so its log slope, and with it the
+contrast that the highpass sees, grew with the light, while at 70 C the photodiode's
+15.7 pA of dark current cut the contrast of a step at 100 pA by 13%. Enlarging the
+rectifier's output mirrors moved the figure only to 2.20. The output diode is now W/L 10
+(12/1.2 um), which holds its slope from 100 pA to 10 nA. Its lower Vsg left the
+highpass source nodes too close to VDD, so I_b fell from 1 nA to 200 pA, the state pair
+grew to W/L 25, and the `vt` diode shrank to W/L 2 so that the centre current stays near
+1 nA. The figure is now 1.44 at tt, 1.55 at slow and 1.73 at fast. The contrast gain fell
+with the slope: the 20% step's membrane view at tt dropped from 136 to 95 pA, and the
+first spike came 0.53 ms after the step instead of 0.31 ms.
