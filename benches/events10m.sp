@@ -1,5 +1,5 @@
 Ovaret events per spike with the controller at 10 MHz
-.param iph=1n contrast=0.3 tstep=0.1m tstop=1.1m
+.param iph=1n contrast=0.3 tstep=0.1m
 .csparam tstep={tstep}
 .include spice/core.spice
 .include benches/biases.inc
@@ -11,19 +11,28 @@ Iph pd 0 pwl(0 {iph} {tstep} {iph} {tstep+10u} {iph*(1+contrast)})
 .param fclk=10meg trst=20u
 
 .control
-save v(req_a) v(spike)
+save v(req_a) v(spike) v(reset_a)
 tran 10n 1.1m
 
-* Count neuron spikes and requests after the step
+* Count neuron spikes and requests up to the last return to idle
+* When the controller drops reset it has reported every spike so far and the
+* spike is low, so counting up to that edge pairs each spike with its request.
 let n = length(time)
 let t = time[1,n-1]
-let after = t gt tstep
-let settled = t lt (vecmax(time) - 20u)
 let spike_hi = v(spike) gt 0.9
 let req_hi = v(req_a) gt 0.9
-* Count only spikes that have had 20 us, about 200 clocks, to be reported
-let spikes = mean((spike_hi[1,n-1] gt spike_hi[0,n-2]) * after * settled) * (n - 1)
-let requests = mean((req_hi[1,n-1] gt req_hi[0,n-2]) * after) * (n - 1)
+let reset_hi = v(reset_a) gt 0.9
+let spike_rise = spike_hi[1,n-1] gt spike_hi[0,n-2]
+let req_rise = req_hi[1,n-1] gt req_hi[0,n-2]
+let reset_fall = reset_hi[0,n-2] gt reset_hi[1,n-1]
+let idle_at = vecmax(reset_fall * t)
+if idle_at <= tstep
+  echo "error: the controller did not return to idle after the step"
+  quit 1
+end
+let counted = (t gt tstep) * (t le idle_at)
+let spikes = mean(spike_rise * counted) * (n - 1)
+let requests = mean(req_rise * counted) * (n - 1)
 if spikes < 1
   echo "error: the neuron did not spike after the step"
   quit 1

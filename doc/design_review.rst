@@ -29,8 +29,9 @@ Findings on the plan
      - fatal
      - nMOS diffusers whose gate is an nMOS diode stacked on a pMOS replica of ``vc``,
        decoupled to VDD.
-     - ``core_dc`` prints ``vs_minus_vc_mv`` (tt, 16 samples: sigma 0.58 mV); the
-       three-corner run is not made yet; ``steady_spikes`` rows.
+     - ``core_dc`` prints ``vs_minus_vc_mv``; over 16 samples its sigma was 0.62 mV at tt,
+       0.78 mV at slow and 0.67 mV at fast (``signoff sim`` at each corner, made before
+       the rectifier and front-end changes of cases 19 and 25a); ``steady_spikes`` rows.
    * - 2
      - A threshold set on the centre current alone sits above the 20% response after
        subtraction, so ``latency_20pct`` fails.
@@ -55,7 +56,7 @@ Findings on the plan
      - A large loop device loads ``vlog`` and lowers the photoreceptor pole at 100 pA.
      - serious
      - Output diode 4/4, loop device W/L 50 (50/1), ``vlog`` at most 200 fF.
-     - ``pr_loop`` prints ``bandwidth_hz`` (2.81 kHz at 100 pA); ``adaptation``.
+     - ``pr_loop`` prints ``bandwidth_hz`` (2.35 kHz at 100 pA, tt); ``adaptation``.
    * - 6
      - The mean deviation of the rectified output is 0/0 once the steady offset exceeds
        the 1% signal.
@@ -68,7 +69,7 @@ Findings on the plan
      - serious
      - Horizontal weight at most 0.05 of the vertical per side; bench neighbours are
        cores with their own mismatch.
-     - ``core_offset`` (tt, 16 samples: sigma 1.65%).
+     - ``core_offset`` (tt, 16 samples: sigma 1.91%).
    * - 8
      - ngspice's default gmin puts about 1 pA of false leakage through each junction on
        ``vs``.
@@ -84,7 +85,7 @@ Findings on the plan
      - The power table missed the I_T branch and counted the bench's neighbours.
      - minor
      - The ``power`` bench measures the channel's own supply branch.
-     - ``power`` (tt: 34.5 nW).
+     - ``power`` (tt: 34.4 nW).
    * - 11
      - The high-pass needs about 3 tau_h after power-up before its state settles.
      - minor
@@ -121,8 +122,8 @@ Cases from the second review
      - serious
      - The controller leaves the refractory state only after 16 clocks and once the
        synchronised spike is low.
-     - ``tests/cases/aer_smoke.sp`` at 10 MHz (one handshake for a spike held 5.1 us
-       past reset); a 10 MHz channel run is on the pending list.
+     - ``tests/aer_smoke.test`` (at 10 MHz, one handshake for a spike held 5.1 us past
+       reset); ``events_per_spike_10mhz``, the channel at 10 MHz.
 
 Changes made while building
 ---------------------------
@@ -147,7 +148,7 @@ Changes made while building
        current instead of 0.1, and the neighbours set a core offset sigma of 6.9%.
      - serious
      - Each side is two W/L 1/20 devices in series; the translinear devices were
-       enlarged to cut the pixel spread. Sigma 1.65%.
+       enlarged to cut the pixel spread. Sigma 1.65% then, 1.91% in the final design.
      - ``core_offset``.
    * - 16
      - The nMOS cascodes of the subtracting mirror shared their gate with the centre
@@ -161,7 +162,8 @@ Changes made while building
        had capacitance only to the substrate; the diffusers rectified the transients and
        moved ``vs`` by 0.28 mV, a ripple ratio of 1.86.
      - serious
-     - 100 fF of MIM from each chain node and port to VDD. Ratio 0.16 at tt.
+     - 100 fF of MIM from each chain node and port to VDD. Ratio 0.16 at tt in the
+       design at that time.
      - ``ripple_100k``.
    * - 17
      - The plan puts the controller inside ``channel``, but a d_cosim instance in a
@@ -211,8 +213,9 @@ Review of the changes
      - Each tau cell adds uncascoded domain crossings; their drain conductance and the
        capacitance mirrored onto the state nodes turn supply edges into state error.
      - serious
-     - Open. The ripple rows are met at tt (0.22 and 0.16), slow and fast on the
-       schematic; cascodes on the crossings wait for the drawn core.
+     - Open. The ripple rows are met on the schematic at every corner (0.60 and 0.15 at
+       tt, at most 0.67 at fast) but miss the 0.25 stretch; cascodes on the crossings
+       wait for the drawn core.
      - ``ripple_1k``, ``ripple_100k``.
    * - 22
      - At a 10 MHz clock the reset lasts about 2 us, too short to bring the membrane back

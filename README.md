@@ -26,29 +26,35 @@ ripple reaches the filters only as common mode.
 ## Results
 
 Every figure below is from the transistor schematic, simulated in ngspice with the kit's
-models by `signoff sim signoff/ovaret.toml BENCH --corner tt` (1.8 V, 25 C). Mismatch
-figures use the kit's `tt_mm` section with seeds 1 to 16. Nothing has been extracted yet:
-the rows that the specification sets on the extracted core are shown here on the
-schematic and stay open in `signoff/pending` until the core is drawn. Corner figures are
-in `signoff/pending` and in the sign-off report (`build/signoff/ovaret/report.json`).
+models. Mismatch figures use the kit's `tt_mm` section with seeds 1 to 16. Nothing has
+been extracted yet, so the rows that the specification sets on the extracted core
+(centre peak, ripple and offset) are shown on the schematic and stay open in
+`signoff/pending` until the core is drawn. The sign-off report
+(`build/signoff/ovaret/report.json`) holds every figure of every run.
 
-| figure | limit | tt, schematic |
-|---|---|---|
-| first spike after a 20% step at 1 nA | at most 2 ms | 0.31 ms |
-| spikes in 10 ms of steady light at 1 nA | 0 | 0 |
-| first spike after a 30% step, 16 mismatch samples | at most 5 ms | CORE30 |
-| centre band-pass peak | 180 to 420 Hz | 355 Hz |
-| rectified step peak, largest over smallest, 100 pA to 10 nA | at most 2 | 1.64 |
-| ripple at 1 kHz over 1% contrast | at most 1 (stretch 0.25) | 0.18 |
-| ripple at 100 kHz over 1% contrast | at most 1 (stretch 0.25) | 0.078 |
-| centre-minus-surround offset sigma, 16 samples | at most 3% | COREOFF |
-| quiescent power | at most 150 nW (stretch 75) | 40.6 nW |
-| photoreceptor phase margin at 100 pA | at least 45 deg | 58.0 deg |
-| photoreceptor bandwidth at 100 pA | at least 2 kHz (plan) | 2.30 kHz |
+| figure | limit | tt, schematic | worst corner, schematic |
+|---|---|---|---|
+| first spike after a 20% step at 1 nA | at most 2 ms | 0.53 ms | (typical only) |
+| spikes in 10 ms of steady light at 1 nA | 0 | 0 | 0 |
+| first spike after a 30% step | at most 5 ms | 0.45 ms | 0.46 ms (slow) |
+| first spike after a 30% step, 16 mismatch samples | at most 5 ms | 0.35 to 0.57 ms | |
+| centre band-pass peak | 180 to 420 Hz | 355 Hz | 316 Hz (fast) |
+| rectified step peak, largest over smallest, 100 pA to 10 nA | at most 2 | 1.44 | 1.73 (fast) |
+| ripple at 1 kHz over 1% contrast | at most 1 (stretch 0.25) | 0.60 | 0.67 (fast) |
+| ripple at 100 kHz over 1% contrast | at most 1 (stretch 0.25) | 0.15 | 0.56 (fast) |
+| centre-minus-surround offset sigma, 16 samples | at most 3% | 1.91% | |
+| quiescent power | at most 150 nW (stretch 75) | 34.4 nW | (typical only) |
+| photoreceptor phase margin, 100 pA to 10 nA | at least 45 deg | 57.9 deg | 57.2 deg (slow) |
+| photoreceptor bandwidth at 100 pA | at least 2 kHz (plan) | 2.35 kHz | |
+
+The tt and corner figures come from one `signoff run signoff/ovaret.toml` on a clean
+clone (the CI command). The corners are tt (1.8 V, 25 C), slow (ss, 1.62 V, 0 C) and fast
+(ff, 1.98 V, 70 C). The stretch limits of the ripple rows are met at tt only for 100 kHz
+and are printed as unmet elsewhere; they gate nothing.
 
 The model's agreement, the logic's bench, reset test and flow, the drawn core and the
-planted faults are not built yet, and some rows are missed at the slow or fast corner;
-`signoff/pending` lists each with its reason and best figure.
+planted faults are not built yet. `signoff/pending` lists each with its reason, together
+with the review cases that are still open.
 
 ## Running it
 
@@ -68,7 +74,19 @@ bash .ci/run
 
 `make typ` runs the whole channel at tt for 95 ms, with contrast steps and a chirp into
 the photodiode and spikes out through the handshake, prints a table of the events and
-writes `doc/typ_waves.png`. `.ci/run` installs what it needs, builds the controller,
+writes `doc/typ_waves.png`. It takes about 11 minutes on one core. On this design it
+printed:
+
+| interval | events | first event after the step |
+|---|---|---|
+| steady light, 5 to 15 ms | 0 | |
+| +30% step at 15 ms | 2 | 0.44 ms |
+| -23% step at 25 ms | 3 | 0.56 ms |
+| -30% step at 35 ms | 3 | 0.56 ms |
+| +43% step at 45 ms | 3 | 0.40 ms |
+| 20% chirp, 20 Hz to 1 kHz, 55 to 95 ms | 83 | |
+
+![Channel waveforms at typical](doc/typ_waves.png) `.ci/run` installs what it needs, builds the controller,
 runs the project's own tests, runs `signoff run` on `signoff/ovaret.toml` and prints the
 pending list.
 
@@ -80,7 +98,8 @@ pending list.
 | `make test` | the project's tests and the whole sign-off |
 | `make layout`, `make model`, `make aer` | not built yet; each says so and fails |
 
-CI's wall time on an 8-core machine is recorded in `doc/design_notes.md`.
+CI takes about 18 minutes on an 8-core machine (1,036 s for `.ci/run` on a clean clone
+with an empty HOME, of which `signoff run` took 1,025 s).
 
 ## Layout of the repository
 

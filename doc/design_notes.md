@@ -122,3 +122,18 @@ grew to W/L 25, and the `vt` diode shrank to W/L 2 so that the centre current st
 1 nA. The figure is now 1.44 at tt, 1.55 at slow and 1.73 at fast. The contrast gain fell
 with the slope: the 20% step's membrane view at tt dropped from 136 to 95 pA, and the
 first spike came 0.53 ms after the step instead of 0.31 ms.
+
+The lower contrast gain also halved the 1% contrast reference of the ripple rows. In the
+sign-off run of that design the ratios were 0.60 at 1 kHz and 0.15 at 100 kHz at tt and
+at most 0.67 at fast, still under the limit of 1 but over the stretch goal of 0.25,
+where the earlier front end had read 0.18 and 0.08 at tt.
+
+## Events per spike at 10 MHz counted over a window
+
+The first version of `events10m` counted spikes up to 20 us before the end of the run
+and requests up to the end, so the two windows did not pair up, and the first sign-off
+run read 29 requests for 28 spikes (1.04). Running until the burst was over did not
+serve, because at 10 MHz the burst after a 30% step was still going 1.5 ms after the
+step. The bench now counts both up to the controller's last return to idle: reset is
+high until then and holds the comparator low, so no spike can start without its request
+inside the count.
