@@ -1,14 +1,13 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was drawn, by readers who had
-only the specification and the plan and who worked concrete cases through it. The
-changes made while building were reviewed again in the same way, by a reader who had
-only the specification, the plan and a description of the changes, and who worked by
-reading and arithmetic. Each finding below was fixed in the plan or in the circuit, or is
-marked as open. The last column names the bench, row or run that covers it, and a run
-that has not been made yet is marked as such. Figures come from ``signoff sim`` runs on
-the schematic at tt unless another corner is named.
+The plan of the channel was reviewed before any circuit was drawn, from the
+specification and the plan alone, by working concrete cases through it. The changes made
+while building were reviewed again in the same way, from the specification, the plan and
+a description of the changes, by reading and arithmetic. Each finding below was fixed in
+the plan or in the circuit, or is marked as open. The last column names the bench, row or
+run that covers it. Figures come from ``signoff sim`` runs or the sign-off run on the
+schematic at tt unless another corner is named.
 
 Findings on the plan
 --------------------

@@ -98,8 +98,9 @@ pending list.
 | `make test` | the project's tests and the whole sign-off |
 | `make layout`, `make model`, `make aer` | not built yet; each says so and fails |
 
-CI takes about 18 minutes on an 8-core machine (1,036 s for `.ci/run` on a clean clone
-with an empty HOME, of which `signoff run` took 1,025 s).
+CI takes about 17 minutes on an 8-core machine: 1,039 s for `.ci/run` on a clean clone
+with an empty HOME, of which the sign-off's spec check took 1,010 s. Its verdict is
+`SIGNOFF OPEN`: every failing item is on the pending list.
 
 ## Layout of the repository
 
