@@ -11,9 +11,9 @@ Ibias ibias 0 4n
 XD1 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 Iph pd 0 dc {iph} ac 0
 Itest 0 pd dc 0 ac 1
-XMH hpf_drain vlog hpf_source vdd sky130_fd_pr__pfet_01v8 W=35 L=0.7 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XMQ hpf_drain vlog hpf_source vdd sky130_fd_pr__pfet_01v8 W=35 L=0.7 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XMS hpf_drain vlog hpf_source vdd sky130_fd_pr__pfet_01v8 W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMH hpf_drain vlog hpf_source vdd sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMQ hpf_drain vlog hpf_source vdd sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMS hpf_drain vlog hpf_source vdd sky130_fd_pr__pfet_01v8 W=35 L=1.4 ad=10.15 as=10.15 pd=70.58 ps=70.58
 Cwire vlog vdd 20f
 
 * Copy with the amplifier output held
@@ -24,9 +24,9 @@ Ibias_held ibias_held 0 4n
 XD2 0 pd_held sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 Iph_held pd_held 0 dc {iph}
 Itest_held 0 pd_held dc 0 ac 1
-XMH_held hpf_drain vlog_held hpf_source vdd sky130_fd_pr__pfet_01v8 W=35 L=0.7 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XMQ_held hpf_drain vlog_held hpf_source vdd sky130_fd_pr__pfet_01v8 W=35 L=0.7 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XMS_held hpf_drain vlog_held hpf_source vdd sky130_fd_pr__pfet_01v8 W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMH_held hpf_drain vlog_held hpf_source vdd sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMQ_held hpf_drain vlog_held hpf_source vdd sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMS_held hpf_drain vlog_held hpf_source vdd sky130_fd_pr__pfet_01v8 W=35 L=1.4 ad=10.15 as=10.15 pd=70.58 ps=70.58
 Cwire_held vlog_held vdd 20f
 Chold xheld.vamp 0 1
 

@@ -3,12 +3,12 @@
 
 * tau current reference, sunk by the bench through two pMOS diodes
 * The lower diode puts the port one Vsg below ptau, where it biases every pMOS cascode.
-XMtr ptau ptau vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ long diode, 50 pA copies match to a few %
+XMtr ptau ptau vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 80 um2, the state's offset counts twice in I_T
 XMtk ibtau ibtau ptau vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit, so cascodes at 50 pA sit at ptau
-XMtc tc ptau vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ copy of the tau reference
-XMctc ncas ibtau tc vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ half the unit, lifts its drain clear of the nMOS stack at ss
+XMtc tc ptau vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ copy of the tau reference
+XMctc ncas ibtau tc vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ W/L 1/2 raises its source, 0.16 V across it at ss
 XMnk ncas ncas ntau vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit, so cascodes at 50 pA sit at ntau
-XMtn ntau ntau vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ nMOS reference for the follower sink
+XMtn ntau ntau vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ nMOS reference for the follower sink
 XCtp ptau vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias against edges
 XCtk ibtau vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the pMOS cascode gates
 XCtn ntau vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias to VSS
@@ -20,34 +20,34 @@ XCbn ibout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias to VSS
 
 * low-pass state vh = LPF(vlog), tau_h = C_h n U_T / I_tau
 XMsa sa xa vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ shunt of the follower, 2 I_tau
-XMha xa vh sa vdd sky130_fd_pr__pfet_01v8 W=25 L=1 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ W/L 25 keeps sa 40 mV below VDD at 100 pA light
-XMka ka ntau vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ forces I_tau through Mha
+XMha xa vh sa vdd sky130_fd_pr__pfet_01v8 W=35 L=1.4 ad=10.15 as=10.15 pd=70.6 ps=70.6 $ W/L 25 in 49 um2, sa stays 35 mV below VDD at 100 pA light
+XMka ka ntau vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ forces I_tau through Mha
 XMcka xa ncas ka vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit
-XMla la vlog sa vdd sky130_fd_pr__pfet_01v8 W=25 L=1 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ matches Mha, carries I_tau Iph / I_h
+XMla la vlog sa vdd sky130_fd_pr__pfet_01v8 W=35 L=1.4 ad=10.15 as=10.15 pd=70.6 ps=70.6 $ matches Mha, carries I_tau Iph / I_h
 XMcla da ibtau la vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit
-XMda da da vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ diode of the pull-down mirror
-XMma ma da vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ matches Mda
+XMda da da vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ diode of the pull-down mirror
+XMma ma da vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ matches Mda
 XMcma vh ncas ma vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit
-XMpa vh ptau vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ charges vh with I_tau
+XMpa vh ptau vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ charges vh with I_tau
 XCxa xa vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ follower compensation, 50 fF
 XCh vh vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ C_h with the gates of Mha, Mhb and Mhq
 
 * normalised current I_T1 = I_b Iph / I_h
 XMsb sb xb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ shunt carries I_b + I_T1
-XMhb xb vh sb vdd sky130_fd_pr__pfet_01v8 W=35 L=0.7 ad=10.15 as=10.15 pd=70.6 ps=70.6 $ W/L 50 in 12.5 um2 keeps vlog light
+XMhb xb vh sb vdd sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ W/L 50 in 12.5 um2, so vlog carries no more gate than before
 XMkb kb ibout vss vss sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ forces I_b through Mhb
 XMckb xb ncas kb vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit
-XMlb lb vlog sb vdd sky130_fd_pr__pfet_01v8 W=35 L=0.7 ad=10.15 as=10.15 pd=70.6 ps=70.6 $ matches Mhb
+XMlb lb vlog sb vdd sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ matches Mhb
 XMclb db ibtau lb vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit
 XCxb xb vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ follower compensation, 50 fF
 
 * squared output I_T = I_T1 Iph / I_h = I_b (Iph / I_h)^2
 XMdb db db vss vss sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ diode of the I_T1 mirror
 XMsq sq xq vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ shunt carries I_T1 + I_T
-XMhq xq vh sq vdd sky130_fd_pr__pfet_01v8 W=35 L=0.7 ad=10.15 as=10.15 pd=70.6 ps=70.6 $ as Mhb
+XMhq xq vh sq vdd sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ as Mhb
 XMkq kq db vss vss sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ forces I_T1 through Mhq
 XMckq xq ncas kq vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit
-XMlq lq vlog sq vdd sky130_fd_pr__pfet_01v8 W=35 L=0.7 ad=10.15 as=10.15 pd=70.6 ps=70.6 $ as Mhb
+XMlq lq vlog sq vdd sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ as Mhb
 XMclq dq ibtau lq vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit
 XCxq xq vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ follower compensation, 50 fF
 
