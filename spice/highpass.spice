@@ -25,8 +25,8 @@ XMka ka ntau vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=
 XMcka xa ncas ka vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit
 XMla la vlog sa vdd sky130_fd_pr__pfet_01v8 W=35 L=1.4 ad=10.15 as=10.15 pd=70.6 ps=70.6 $ matches Mha, carries I_tau Iph / I_h
 XMcla da ibtau la vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit
-XMda da da vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ diode of the pull-down mirror
-XMma ma da vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ matches Mda
+XMda da da vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 40 um2, at 80 um2 its pole moved the centre peak to 316 Hz
+XMma ma da vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ matches Mda
 XMcma vh ncas ma vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit
 XMpa vh ptau vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ charges vh with I_tau
 XCxa xa vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ follower compensation, 50 fF

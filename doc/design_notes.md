@@ -137,3 +137,60 @@ serve, because at 10 MHz the burst after a 30% step was still going 1.5 ms after
 step. The bench now counts both up to the controller's last return to idle: reset is
 high until then and holds the comparator low, so no spike can start without its request
 inside the count.
+
+## Supply rise through the highpass crossings
+
+A 20 mV rise of VDD moved I_T by 0.066% at tt and 1 nA (`hp_supply`: 0.055 to 0.067%
+over the three corners and 100 pA to 10 nA), above the rule of 0.05% for each crossing.
+The share of each crossing was read from operating points of the highpass at 1.80 and
+1.82 V (a plain deck with the photoreceptor's output diode on `vlog` at 1 nA), as the
+device's drain conductance over its current times its change of drain voltage:
+
+| device | role | share of I_T for +20 mV |
+|---|---|---|
+| Mkb | nMOS 2/10 sink of the output follower, drain on `xb` | +0.18% |
+| Mmb | nMOS 2/10 mirror into `vt` | +0.18% |
+| Mka | nMOS 0.5/15 sink of the state follower, drain on `xa` | -0.11% |
+| Mma | nMOS 0.5/15 pull-down, drain on `vh` | -0.11% |
+| Mtc | pMOS 0.5/15 tau copy into the nMOS reference | -0.09% |
+| Mla | pMOS 25/1 state input, drain on the nMOS diode | -0.08% |
+| Mlb | pMOS 50/1 output input, drain on the nMOS diode | +0.08% |
+
+The state's crossings move I_T against the output's, so the total was a difference of
+two sums near 0.4%, and with the contrast gain of 2 the state's sum would count twice.
+Every crossing now has a cascode: pMOS 1/1 devices biased from a second diode under
+the tau reference (the `ibtau` port sits one Vsg below `ptau`), and nMOS 1/1 devices
+biased from a diode stacked on the nMOS tau reference. Each cascode cuts its device's
+share by its own gain of a few hundred, and `hp_supply` now reads at most 0.0015% over
+the corners and light levels.
+
+## Contrast gain of 2 loaded the photoreceptor
+
+The first squaring stage repeated the output stage, with a 50/1 pair on `vh` and
+`vlog`. A third 50 um2 gate on `vlog` lowered the photoreceptor's bandwidth at 100 pA
+from 2.34 kHz to 1.56 kHz (the `pr_loop` deck with a third load device), and a 25/1 pair
+still gave 1.87 kHz. The output and squaring pairs are therefore W/L 50 at L = 0.5 um
+(12.5 um2 each). Their drain-induced barrier lowering does not matter with cascoded
+drains, and the bandwidth at 100 pA is now 2.44 kHz.
+
+## Core offset after the contrast gain of 2
+
+The first circuit with the gain of 2 raised the `core_offset` sigma at tt from 1.91% to
+4.26%, above its limit of 3%. The gain doubles the state's offset in I_T, and the
+neighbours' spread of `vt` reaches `vs` through the horizontal diffusers. Over 16
+samples of `hp_supply` the spread of the load current rose from 12.1% to 17.7%. Enlarging
+one group at a time by four in area showed that the state pair Mha and Mla gave two
+thirds of the variance, the tau copies a fifth, and the output pairs an eighth. Because
+only `vlog`'s gate area is limited, the state pair is now 35/1.4 and the output pairs
+25/0.5, so `vlog` carries 74 um2 as before, and the tau copies are 4/20. The spread is
+then 15.9% and the `core_offset` sigma 2.47% at tt.
+
+## DC level of I_T
+
+With every pair of the highpass in weak inversion the squared output sits at I_b only
+as far as its pairs see equal drain voltages. The cascoded input devices see a
+different drain voltage than the follower devices they match (Mla 0.12 V more than Mha
+at tt), and at 70 C the drain junctions of the W = 35 um state pair leak about 1.6 pA
+into 50 pA branches. I_T at 1 nA is 193 pA at tt and 185 pA at fast, against 205 pA and
+206 pA before the gain of 2 (plain-deck operating points), so `vt` sits 3 to 4 mV closer
+to VDD and the centre current is lower by 6% at tt and 10% at fast.
