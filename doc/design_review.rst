@@ -212,10 +212,10 @@ Review of the changes
      - Each tau cell adds uncascoded domain crossings; their drain conductance and the
        capacitance mirrored onto the state nodes turn supply edges into state error.
      - serious
-     - Open. The ripple rows are met on the schematic at every corner (0.60 and 0.15 at
-       tt, at most 0.67 at fast) but miss the 0.25 stretch; cascodes on the crossings
-       wait for the drawn core.
-     - ``ripple_1k``, ``ripple_100k``.
+     - Open for the low-pass pair and the neuron. The highpass's nine crossings have
+       1/1 cascodes, and a 20 mV rise of VDD moves its output by at most 0.0015% over
+       the corners, against 0.067% before.
+     - ``ripple_1k``, ``ripple_100k``, ``hp_supply_shift``.
    * - 22
      - At a 10 MHz clock the reset lasts about 2 us, too short to bring the membrane back
        from the threshold, so a step gives a burst of spikes. Each spike is still reported

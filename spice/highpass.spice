@@ -4,10 +4,10 @@
 * tau current reference, sunk by the bench through two pMOS diodes
 * The lower diode puts the port one Vsg below ptau, where it biases every pMOS cascode.
 XMtr ptau ptau vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 80 um2, the state's offset counts twice in I_T
-XMtk ibtau ibtau ptau vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit, so cascodes at 50 pA sit at ptau
+XMtk ibtau ibtau ptau vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit, so a cascode at 50 pA has its source at ptau
 XMtc tc ptau vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ copy of the tau reference
 XMctc ncas ibtau tc vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ W/L 1/2 raises its source, 0.16 V across it at ss
-XMnk ncas ncas ntau vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit, so cascodes at 50 pA sit at ntau
+XMnk ncas ncas ntau vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit, so a cascode at 50 pA has its source at ntau
 XMtn ntau ntau vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ nMOS reference for the follower sink
 XCtp ptau vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias against edges
 XCtk ibtau vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the pMOS cascode gates

@@ -1,11 +1,11 @@
 # Ovaret
 
 Ovaret is one pixel channel of an event-based vision sensor in SKY130. It takes the
-photodiode current, compresses it to a log voltage, high-passes it in the log domain so
-that every light level gives the same contrast response, splits it into a centre and a
-delayed surround, subtracts them, rectifies the difference and integrates it in a leaky
-integrate-and-fire neuron. Each spike leaves the channel as a four-phase request and
-acknowledge handshake.
+photodiode current, compresses it to a log voltage, high-passes it in the log domain with
+a gain of 2 so that every light level gives the same contrast response, splits it into a
+centre and a delayed surround, subtracts them, rectifies the difference and integrates it
+in a leaky integrate-and-fire neuron. Each spike leaves the channel as a four-phase
+request and acknowledge handshake.
 
 Its main figure is supply immunity. Every state capacitor returns to the source rail of
 its own tau cell, and the photoreceptor output is referenced to VDD, so 20 mV of supply
@@ -16,8 +16,8 @@ ripple reaches the filters only as common mode.
  photodiode  +--------------+ vlog +-----------+ vt  +------------------+ iopl +-----------+ irect +---------+ spike +-----------+ req
  (bench) --->| photoreceptor|----->| highpass  |---->| lowpass_pair     |----->| rectifier |------>| neuron  |------>| aer       |---> arbiter
    pd        | nMOS CS amp, |      | T_C,      |     | E_C centre vc,   |      | full-wave |       | LIF,    |<------| handshake |<--- ack
-             | nMOS feedback|      | I_b Iph / |     | surround vs via  |      | current   |       | reset   | reset | (SV, clk) |
-             | pMOS out 4/4 |      | LPF(Iph)  |     | nMOS diffusers,  |      |           |       |         |       +-----------+
+             | nMOS feedback|      | I_b (Iph /|     | surround vs via  |      | current   |       | reset   | reset | (SV, clk) |
+             | pMOS out 4/4 |      | LPF)^2    |     | nMOS diffusers,  |      |           |       |         |       +-----------+
              +--------------+      +-----------+     | I_C - I_S        |      +-----------+       +---------+
                                                      +------------------+
                                    \____________ core ____________/
