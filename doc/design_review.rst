@@ -213,7 +213,7 @@ Review of the changes
        capacitance mirrored onto the state nodes turn supply edges into state error.
      - serious
      - Open for the low-pass pair and the neuron. The highpass's nine crossings have
-       1/1 cascodes, and a 20 mV rise of VDD moves its output by at most 0.0015% over
+       1/1 cascodes, and a 20 mV rise of VDD moves its output by at most 0.0012% over
        the corners, against 0.067% before.
      - ``ripple_1k``, ``ripple_100k``, ``hp_supply_shift``.
    * - 22

@@ -161,7 +161,7 @@ two sums near 0.4%, and with the contrast gain of 2 the state's sum would count 
 Every crossing now has a cascode: pMOS 1/1 devices biased from a second diode under
 the tau reference (the `ibtau` port sits one Vsg below `ptau`), and nMOS 1/1 devices
 biased from a diode stacked on the nMOS tau reference. Each cascode cuts its device's
-share by its own gain of a few hundred, and `hp_supply` now reads at most 0.0015% over
+share by its own gain of a few hundred, and `hp_supply` now reads at most 0.0012% over
 the corners and light levels.
 
 ## Contrast gain of 2 loaded the photoreceptor
@@ -171,7 +171,7 @@ The first squaring stage repeated the output stage, with a 50/1 pair on `vh` and
 from 2.34 kHz to 1.56 kHz (the `pr_loop` deck with a third load device), and a 25/1 pair
 still gave 1.87 kHz. The output and squaring pairs are therefore W/L 50 at L = 0.5 um
 (12.5 um2 each). Their drain-induced barrier lowering does not matter with cascoded
-drains, and the bandwidth at 100 pA is now 2.44 kHz.
+drains, and the bandwidth at 100 pA is now 2.44 kHz (`pr_loop`, tt).
 
 ## Core offset after the contrast gain of 2
 
@@ -182,8 +182,15 @@ samples of `hp_supply` the spread of the load current rose from 12.1% to 17.7%. 
 one group at a time by four in area showed that the state pair Mha and Mla gave two
 thirds of the variance, the tau copies a fifth, and the output pairs an eighth. Because
 only `vlog`'s gate area is limited, the state pair is now 35/1.4 and the output pairs
-25/0.5, so `vlog` carries 74 um2 as before, and the tau copies are 4/20. The spread is
-then 15.9% and the `core_offset` sigma 2.47% at tt.
+25/0.5, so `vlog` carries 74 um2 as before, and the tau copies are 4/20. The pull-down
+mirror Mda and Mma stays at 2/20: at 4/20 its gate capacitance put a pole near 300 Hz
+into the state loop and moved the `center_ac` peak from 355 Hz to 316 Hz. The spread is
+then 16.0% at tt, and the `core_offset` sigma is 2.60% at tt, 2.96% at slow and 2.34% at
+fast, against 1.91%, 2.13% and 1.85% before the gain of 2. At slow the spread is 17.2%,
+and four times the area cuts it to 14.5% for the state pair and to 14.2% for the two
+output pairs, so both carry about the same share there. The margin at slow is thin, and
+the next step is either more gate area on `vlog`, at the cost of the photoreceptor's
+bandwidth, or less coupling of `vc` between neighbours.
 
 ## DC level of I_T
 
