@@ -8,40 +8,69 @@ XMtn ntau ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6
 XCtp ibtau vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias to VDD
 XCtn ntau vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias to VSS
 
+* nMOS cascode bias
+* The lower diode matches Mtn, so every cascode source sits at the Vgs of the
+* diode that its mirror copies.
+XMbc nb ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ copy of I_tau
+XMb1 nb nb nb1 vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ same as the cascodes
+XMb2 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ same as Mtn
+XCnb nb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF holds the bias to VSS
+
+* pMOS cascode bias
+* The upper diode is half of Msm at half its current, so pr1 sits where the
+* follower holds xm, and Mlm works at the drain voltage of Mhm.
+XMr1 pr1 pr1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ half of Msm, Msm carries 2 I_tau
+XMr2 pc pc pr1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ same as Mlc
+XMrk pc ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ copy of I_tau
+XCpc pc vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF holds the bias to VDD
+
 * input diode, log of the rectified current plus a floor
 * The floor of I_thr / 4 keeps the membrane above I_tau / 64, where its follower
 * would leave regulation and the filter would slew.
 XMin irect irect vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ 2/2 matches Mom, so I_mem follows the input
-XMf1 irect ibthr f1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ four of Mth in series sink I_thr / 4
+XMfc irect nb f0 vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode, the floor must not follow VDD
+XMf1 f0 ibthr f1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ four of Mth in series sink I_thr / 4
 XMf2 f1 ibthr f2 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ unit
 XMf3 f2 ibthr f3 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ unit
 XMf4 f3 ibthr vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ unit
 
 * membrane vm = LPF(irect), tau_m = C_m n U_T / I_tau
+* Both crossings to the VSS domain are cascoded. Without them the drain of Mlm
+* and the copies of I_tau followed VDD, and the threshold moved with the supply.
+* The hold switch sits below the cascode. Above it, the switch node fell to VSS
+* during hold and took 22 mV off the membrane when it closed again.
 XMsm sm xm vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ wide: carries the overdrive after a step
 XMhm xm vm sm vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.3 as=9.3 pd=64.6 ps=64.6 $ W/L 64: the follower holds down to I_tau / 64
-XMkm xm ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ forces I_tau through Mhm
-XMlm dm irect sm vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.3 as=9.3 pd=64.6 ps=64.6 $ matches Mhm
+XMkc xm nb kc vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode of the follower sink
+XMkm kc ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ forces I_tau through Mhm
+XMlm lc irect sm vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.3 as=9.3 pd=64.6 ps=64.6 $ matches Mhm
+XMlc dm pc lc vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ cascode, holds lc at xm
 XMdm dm dm vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ diode of the pull-down mirror
 XMmm mm dm vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ matches Mdm
-XMns vm resetn mm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ stops the filter during reset
+XMmc vm nb mc vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode of the pull-down mirror
+XMns mc holdn mm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ stops the filter during hold
 XMpm pm ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ copy of I_tau
-XMps vm reset pm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ off during reset
+XMps vm hold pm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ off during hold
 XCxm xm vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ follower compensation
 XCm vm vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ C_m with the gates, tau_m 0.1 ms at 100 pA
 
-* restart the membrane from I_thr / 4 on reset
-* A tau cell started from an empty membrane slews and then overshoots, so the
-* filter is stopped and its state is held at a quarter of the threshold.
-XMri resetn reset vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um: minimum length leaks 20 nA at ff, 70 C
-XMrn resetn reset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
-XMel vel vel vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same as Mom
-XMe1 vel ibthr e1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ four of Mth in series sink I_thr / 4
-XMe2 e1 ibthr e2 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ unit
-XMe3 e2 ibthr e3 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ unit
-XMe4 e3 ibthr vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ unit
+* reset level at I_thr / 4
+* Eight diodes at 2 I_thr hold vel firmly, so sharing charge with the membrane
+* at each reset moves it little and it settles within the refractory time.
+XMel1 vel vel vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same as Mom
+XMel2 vel vel vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ unit
+XMel3 vel vel vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ unit
+XMel4 vel vel vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ unit
+XMel5 vel vel vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ unit
+XMel6 vel vel vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ unit
+XMel7 vel vel vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ unit
+XMel8 vel vel vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ unit
+XMec1 vel nb e1 vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode, same as Mfc
+XMe1 e1 ibthr vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ copy of Mth
+XMec2 vel nb e2 vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode, same as Mfc
+XMe2 e2 ibthr vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ copy of Mth
 XCel vel vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF holds vel to VDD
-XMrs vm resetn vel vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ holds vm at vel during reset
+XMrs vm holdn vel vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ holds vm at vel during hold
 
 * compare I_mem with I_thr
 XMom cmp vm vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same as the input diode
@@ -49,16 +78,49 @@ XMth ibthr ibthr vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.6 
 XMtk cmp ibthr vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ matches Mth
 XCth ibthr vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF holds the bias to VSS
 
-* latch the comparator once it trips, clear it on reset
+* latch the comparator once it trips, clear it during hold
 XMfs fb ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ I_tau of hysteresis
 XMfe cmp spiken fb vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ on once spiken falls
-XMcr cmp reset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ clears cmp on reset
+XMcr cmp hold vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ clears cmp during hold
 
 * starved first stage, 2 nA load
+* Hold also pulls spiken to VDD, so the hysteresis device is off whenever the
+* comparator is released, however short the reset was.
 XMsp spiken ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 20 x I_tau, trips cmp at one nMOS Vgs
 XMi1 spiken cmp vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ trips at one nMOS Vgs, about 0.35 V
+XMsr spiken holdn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage at ff, 70 C
 
 * output inverter
 XMop spike spiken vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ L = 1 um against leakage at ff, 70 C
 XMon spike spiken vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage at ff, 70 C
+
+* refractory timer
+* ref charges only once spike is high, so the timer cannot hold the neuron
+* before its spike is out. It starts when reset clears the comparator and
+* lasts about 0.33 ms, longer than the controller's reset at 100 kHz, so the
+* neuron and not the controller's clock sets the shortest spike interval.
+XMbp spikeb spike vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
+XMbn spikeb spike vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
+XMrp ref spikeb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ charges ref in nanoseconds
+XMq1 ref ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ four copies of I_tau discharge ref
+XMq2 ref ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ unit
+XMq3 ref ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ unit
+XMq4 ref ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ unit
+XCref ref vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, about 0.33 ms at 400 pA
+XMrl refn ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ I_tau load, limits the crowbar
+XMrd refn ref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ trips near 0.3 V
+XMh1 rh ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ off while ref is high, so no fight with Mrd
+XMh2 refn hold rh vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ snaps refn high once hold starts to fall
+
+* hold = reset or (timer running and spike low)
+XMri resetn reset vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um: minimum length leaks 20 nA at ff, 70 C
+XMrn resetn reset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
+XMga hold resetn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
+XMgb ga refn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
+XMgc hold spike ga vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
+XMgd hold resetn gd vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
+XMge gd refn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
+XMgf gd spike vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
+XMhp holdn hold vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
+XMhn holdn hold vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
 .ends neuron
