@@ -95,10 +95,10 @@ XMop spike spiken vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6
 XMon spike spiken vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage at ff, 70 C
 
 * refractory timer
-* ref charges only once spike is high, so the timer cannot hold the neuron
-* before its spike is out. It starts when reset clears the comparator and
-* lasts about 0.33 ms, longer than the controller's reset at 100 kHz, so the
-* neuron and not the controller's clock sets the shortest spike interval.
+* ref charges while spike is high and starts to fall when reset clears the
+* comparator. The timer lasts about 0.33 ms, longer than the controller's
+* reset at 100 kHz, so the neuron and not the controller's clock sets the
+* shortest spike interval.
 XMbp spikeb spike vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
 XMbn spikeb spike vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
 XMrp ref spikeb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ charges ref in nanoseconds
@@ -112,15 +112,17 @@ XMrd refn ref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 
 XMh1 rh ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ off while ref is high, so no fight with Mrd
 XMh2 refn hold rh vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ snaps refn high once hold starts to fall
 
-* hold = reset or (timer running and spike low)
+* hold = reset or (timer running and hold)
+* The timer only keeps a hold that reset has started, so a slow comparator
+* edge that charges ref cannot clear its own spike before it is reported.
 XMri resetn reset vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um: minimum length leaks 20 nA at ff, 70 C
 XMrn resetn reset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
 XMga hold resetn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
 XMgb ga refn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
-XMgc hold spike ga vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
+XMgc hold holdn ga vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
 XMgd hold resetn gd vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
 XMge gd refn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
-XMgf gd spike vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
+XMgf gd holdn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
 XMhp holdn hold vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
 XMhn holdn hold vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ L = 1 um against leakage
 .ends neuron

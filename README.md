@@ -130,4 +130,4 @@ power figure counts them all.
 | `ibdiff` | lowpass_pair | 100 pA | sourced |
 | `ibias` | rectifier | 200 pA | sunk |
 | `ibtau` | neuron | 100 pA | sunk |
-| `ibthr` | neuron | 120 pA | sourced |
+| `ibthr` | neuron | 90 pA | sourced |

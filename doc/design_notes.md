@@ -201,3 +201,74 @@ at tt), and at 70 C the drain junctions of the W = 35 um state pair leak about 1
 into 50 pA branches. I_T at 1 nA is 193 pA at tt and 185 pA at fast, against 205 pA and
 206 pA before the gain of 2 (plain-deck operating points), so `vt` sits 3 to 4 mV closer
 to VDD and the centre current is lower by 6% at tt and 10% at fast.
+
+## Neuron that fired on its own at 10 MHz
+
+With the controller at 10 MHz and the arbiter answering in 1 us, the first neuron fired
+25 times during 0.75 ms of 100 pA input and kept firing after the input had ended, where
+the same deck at 100 kHz gave 2 spikes (`neuron_clock` at tt, first neuron). Reset lasted
+only 16 clocks (1.6 us). When it fell, `spiken` was still near 0.71 V, so the hysteresis
+device was on and its 100 pA plus the 36 pA floor beat the threshold sink. The 50 fF reset
+level was also dragged by the 270 fF membrane at every reset and had no time to recover.
+
+The neuron now has its own hold. A timer capacitor (`ref`) charges while `spike` is high
+and discharges at 4 I_tau once reset has cleared the comparator, and `hold` stays high
+from the rise of `reset` until the timer runs out, about 0.33 ms later. That is longer
+than the controller's reset at 100 kHz (about 0.22 ms after its rise), so the neuron, not
+the clock, sets the shortest spike interval. During hold, `spiken` is pulled to VDD, the
+comparator is cleared and the membrane is held at a reset level of eight diodes at
+2 I_thr. `neuron_clock` now gives 2 spikes at both clocks and none after the input, at
+tt, slow and fast.
+
+## Threshold that followed the supply
+
+For a 120 pA bench threshold the first neuron fired at 65 pA of rectified current at tt,
+75 pA at slow, 54 pA at fast and 63 pA at ff, 1.62 V, 70 C (slow ramp, plain decks).
+Most of the spread came from Mlm, a W/L 64 device at L = 0.5 um whose current rises about
+18% per volt of drain voltage. Its drain sat on an nMOS diode, so it saw 1.3 V at tt
+against 0.44 V on its partner Mhm, and the difference grew with VDD. The membrane then
+settled 6 to 14 mV below the input, which raised the membrane current by 1.2 to 1.44
+times. The nMOS copies of I_tau added 5 to 9%.
+
+Mlm now has a pMOS cascode biased from a replica of the follower, so its drain sits at
+the follower's `xm`, and the nMOS mirrors, the floor and the reset level sinks have
+cascodes from a two-diode bias. The effective threshold is now 0.74 I_thr within 3% over
+the corners, see the table below. The bench threshold is 90 pA, which gives about the
+effective threshold of the first neuron at tt (67 pA).
+
+| I_thr (bench) | tt | slow | fast | ff, 1.62 V, 70 C |
+|---|---|---|---|---|
+| 80 pA | 60.1 pA | 61.3 pA | 58.0 pA | 59.7 pA |
+| 90 pA | 67.3 pA | 68.7 pA | 65.0 pA | 66.8 pA |
+| 120 pA | 89.1 pA | 90.8 pA | 85.9 pA | 88.1 pA |
+| 160 pA | 117.9 pA | 120.1 pA | 113.6 pA | 116.4 pA |
+| 200 pA | 146.6 pA | 149.4 pA | 141.3 pA | 144.7 pA |
+
+The effective threshold is the input current at the first spike for a ramp from 0 to
+3 I_thr over 20 ms with `reset` low, from a plain deck of the neuron alone.
+
+## Hold switch above the membrane cascode
+
+With the hold switch between `vm` and the cascode of the pull-down mirror, the node below
+the switch fell to VSS during hold, and closing the switch took 22 mV off the membrane,
+which restarted it at twice the reset level. The switch now sits below the cascode, and
+the step on release is about 2 mV.
+
+## Hold started by a slow comparator edge
+
+The first version of the hold logic kept the hold while the timer ran and `spike` was
+low. On a slow ramp the comparator's edge was slow enough for the timer to charge before
+`spike` was fully high, and the hold then cleared the comparator before its spike was
+out. The effective threshold at tt read 74 pA for 90 pA of I_thr instead of 67 pA. The
+hold is now a latch that only `reset` can set and the timer clears.
+
+## Points to know about the neuron
+
+- The operating point latches the comparator, so the timer is charged at time zero and
+  holds the neuron for about 0.37 ms after power-up, whatever the controller does.
+- The timer starts when `reset` clears the comparator, which at 100 kHz is 20 to 30 us
+  after the spike (the controller's synchroniser) and at 10 MHz about 0.3 us after it.
+  Spike times therefore shift by that much between the clocks, while the counts agree.
+- The input node `irect` carries the gate of Mlm (W/L 32/0.5) and settles with a time
+  constant near 0.17 ms at the floor current alone, so after the input falls, the
+  membrane keeps rising for about 40 us.
