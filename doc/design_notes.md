@@ -220,6 +220,14 @@ comparator is cleared and the membrane is held at a reset level of eight diodes 
 2 I_thr. `neuron_clock` now gives 2 spikes at both clocks and none after the input, at
 tt, slow and fast.
 
+`events10m` could not catch this, because every one of those spikes still got exactly
+one request. It now runs the 30% step at 10 MHz and at 100 kHz, prints the spikes from
+1.6 to 2.2 ms after the step (`late_spikes_10meg`, which must be 0) and the difference of
+the two spike counts (`clock_difference`, at most 1). At tt both clocks give 2 spikes and
+none late, with one request a spike. The run took 20.8 minutes of wall time (697,000
+time points at 10 MHz, 10,900 at 100 kHz) on a shared machine, so its rows run at tt only
+and `neuron_clock` (3.3 minutes) covers the clock at every corner.
+
 ## Threshold that followed the supply
 
 For a 120 pA bench threshold the first neuron fired at 65 pA of rectified current at tt,
