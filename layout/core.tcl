@@ -399,4 +399,74 @@ foreach row [array names rows] {
 }
 write_cell lowpass_pair
 
+# Highpass
+start_cell highpass
+set x0 12.5
+set trunk_order {vdd vlog vh vt ibtau xa xb vss ibout ntau da db}
+set k 0
+foreach net $trunk_order {
+    set trunks($net) [expr {0.6 + $trunk_pitch * $k}]
+    incr k
+}
+
+# Output bias and I_T mirror
+set y [row sinks $x0 1.0 2 {ibout db} {ibout xb db vt vss}]
+set x [strip sinks nfet_01v8 2 $x0 {ibout ibout 10 vss ibout 10 xb}]
+set x [strip sinks nfet_01v8 2 $x {db db 10 vss db 10 vt}]
+
+# Tau sinks and the state pull-down
+set y [row sinks_tau $x0 $y 0.5 {da ntau} {vh da ntau xa vss}]
+set x [strip sinks_tau nfet_01v8 0.5 $x0 {vh da 15 vss da 15 da}]
+set x [strip sinks_tau nfet_01v8 0.5 $x {ntau ntau 15 vss ntau 15 xa}]
+set y [expr {$y + 1.5}]
+
+# Followers, interdigitated translinear pairs and the vt diode
+set y [row pairs $x0 $y 12.8 {xa vh vlog xb vt vdd} {xa sa da xb sb db vt vdd}]
+set x [strip pairs pfet_01v8 1 $x0 {sa xa 1 vdd}]
+set x [strip pairs pfet_01v8 5 $x [interdigitated xa vh da vlog sa 1 5]]
+set x [strip pairs pfet_01v8 4 $x {sb xb 1 vdd}]
+set x [strip pairs pfet_01v8 10 $x [interdigitated xb vh db vlog sb 1 5]]
+set x [strip pairs pfet_01v8 12.8 $x {vt vt 6.4 vdd}]
+
+# Tau reference and the state charge current
+set y [row reference $x0 $y 0.5 {ibtau} {ibtau ntau vh vdd}]
+set x [strip reference pfet_01v8 0.5 $x0 {vh ibtau 15 vdd ibtau 15 ibtau}]
+set x [strip reference pfet_01v8 0.5 $x {vdd ibtau 15 ntau}]
+set pmos_top $y
+foreach row [array names rows] {
+    puts "$row: [dict get $rows($row) tracks]"
+}
+
+foreach row [array names rows] {
+    wire_row $row
+}
+
+# Capacitors over the rows of their own rail
+mim 25 25 17 20 pairs vdd vh last first
+mim 8 8 47 38.5 reference vdd ibtau last first
+mim 5 5 47 17.2 pairs vdd xa first first
+mim 5 5 61 35.8 pairs vdd xb last last
+mim 8 8 32 7 sinks_tau vss ntau last last
+mim 8 8 20 0.5 sinks vss ibout last last
+
+foreach row [array names rows] {
+    draw_tracks $row
+    rail_tap $row [expr {[dict get $rows($row) rail] eq "vdd" ? "n" : "p"}]
+}
+rail_tap pairs n first
+draw_trunks
+
+set xmax 0
+foreach row [array names rows] {
+    set xmax [expr {max($xmax, [dict get $rows($row) xmax])}]
+}
+rect nwell [expr {$x0 - 1.0}] [expr {[track_y pairs vdd] - 0.6}] [expr {$xmax + 1.0}] [expr {$pmos_top - 0.7}]
+rect nwell 0 0 [expr {$trunks(xb) + 0.6}] [expr {$pmos_top - 0.7}]
+rect nwell 0 [expr {[track_y pairs vdd] - 0.6}] $x0 [expr {$pmos_top - 0.7}]
+
+foreach net {vlog vt ibtau ibout vdd vss} {
+    pin $net m3 $trunks($net) [lindex [lsort -real $trunk_ys($net)] end]
+}
+write_cell highpass
+
 quit -noprompt
