@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/ovaret.toml
 BUILD := build
 
-.PHONY: all build typ corners layout model aer test signoff clean
+.PHONY: all build typ corners layout layout_figure model aer test signoff clean
 
 all: build
 
@@ -29,8 +29,18 @@ corners: build
 	signoff run $(CONFIG) --only spec
 
 # Drawn core
+# Magic can report a script error and still exit 0, so the old GDS is
+# removed first and each new one checked.
 layout:
-	@echo "make layout: the drawn core is not built yet (listed in signoff/pending)"; exit 1
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -T sky130A layout/core.tcl > $(BUILD)/layout/magic.log 2>&1 || { cat $(BUILD)/layout/magic.log; exit 1; }
+	for cell in highpass lowpass_pair core; do test -f $(BUILD)/layout/$$cell.gds || { tail -20 $(BUILD)/layout/magic.log; exit 1; }; done
+	signoff run signoff/core.toml --only drawn
+
+# Figure of the drawn core
+layout_figure: layout
+	$(PYTHON_EXE) scripts/core_figure.py $(BUILD)/layout/core.gds doc/core_layout.png
 
 # Real-number model
 model:

@@ -272,6 +272,7 @@ proc start_cell {name} {
 }
 
 proc write_cell {name} {
+    set ::saved($name) [list [array get ::trunks] [array get ::trunk_ys]]
     gds write $::out/$name.gds
     puts "wrote $::out/$name.gds"
 }
@@ -329,10 +330,17 @@ set nmos_top $y
 # Output pair, two rows of a common-centroid array with dummies
 set y [expr {$y + 1.5}]
 set pmos_bottom $y
-set y [row output_a $x0 $y 16 {ibtau vc vs vdd} {iopl dmc nc ns vdd}]
-set x [strip output_a pfet_01v8 1.4 $x0 {iopl ibtau 0.4 nc}]
-set x [strip output_a pfet_01v8 1.4 $x {dmc ibtau 0.4 ns}]
-set array_x $x
+
+# Output cascodes, on a row of their own to keep iopl short
+# The second cascode is set apart so that no VDD-domain riser runs beside
+# the iopl riser.
+set y [row cascodes $x0 $y 1.4 {ibtau} {iopl dmc nc ns vdd}]
+set x [strip cascodes pfet_01v8 1.4 $x0 {iopl ibtau 0.4 nc}]
+set x [strip cascodes pfet_01v8 1.4 [expr {$x + 1.5}] {dmc ibtau 0.4 ns}]
+
+set y [row output_a $x0 $y 16 {vc vs vdd} {nc ns vdd}]
+set array_x [expr {$x0 + 2.52}]
+set x $array_x
 set x [strip output_a pfet_01v8 16 $x {vdd vdd 6.4 vdd}]
 set x [strip output_a pfet_01v8 16 $x {nc vc 6.4 vdd vs 6.4 ns vs 6.4 vdd vc 6.4 nc}]
 set x [strip output_a pfet_01v8 16 $x {vdd vdd 6.4 vdd}]
@@ -362,10 +370,10 @@ foreach row [array names rows] {
 }
 
 # Capacitors over the rows of their own rail
-mim 30 30 24 61.5 output_a vdd vc last first
-mim 8 8 62 98.2 output_b vdd ibsur
-mim 8 8 24 121 reference vdd ibtau last first
-mim 5 5 40 117.6 centre vdd xc last last
+mim 30 30 24 [expr {[track_y output_a vc] - 0.5}] output_a vdd vc last first
+mim 8 8 62 [expr {[track_y output_b ibsur last] - 7.2}] output_b vdd ibsur
+mim 8 8 24 [expr {[track_y reference ibtau] - 2.75}] reference vdd ibtau last first
+mim 5 5 40 [expr {[track_y centre xc last] - 2.75}] centre vdd xc last last
 mim 8 8 22 12 bias vdd ibdiff last last
 foreach net {sl dl dr sr} x {22 34 46 58} {
     mim 7 7 $x 1.2 chain vdd $net
@@ -385,7 +393,7 @@ set xmax 0
 foreach row [array names rows] {
     set xmax [expr {max($xmax, [dict get $rows($row) xmax])}]
 }
-rect nwell [expr {$x0 - 1.0}] [expr {[track_y output_a vdd] - 0.6}] [expr {$xmax + 1.0}] [expr {$pmos_top - 0.7}]
+rect nwell [expr {$x0 - 1.0}] [expr {[track_y cascodes ibtau] - 0.6}] [expr {$xmax + 1.0}] [expr {$pmos_top - 0.7}]
 rect nwell 0 0 [expr {$trunks(xc) + 0.6}] [expr {$pmos_top - 0.7}]
 rect nwell 0 0 [expr {$x0 - 0.9}] [expr {[dict get $rows(bias) ytop] + 0.5}]
 rect nwell 0 [dict get $rows(output_b) yc] $x0 [expr {$pmos_top - 0.7}]
@@ -468,5 +476,46 @@ foreach net {vlog vt ibtau ibout vdd vss} {
     pin $net m3 $trunks($net) [lindex [lsort -real $trunk_ys($net)] end]
 }
 write_cell highpass
+
+# Core: the two leaves side by side
+# vt, vdd and vss run under both leaves on metal 2, each from its own
+# trunk extended downwards, so nothing crosses the capacitors.
+start_cell core
+box values 0 0 0 0
+getcell lowpass_pair child 0 0 parent 0 0
+select top cell
+set offset [expr {[lindex [select bbox] 2] + 4.0}]
+box values 0 0 0 0
+getcell highpass child 0 0 parent [um $offset] 0
+
+set leaves [dict create lowpass_pair 0 highpass $offset]
+set y -1.5
+foreach net {vt vdd vss} {
+    set xs {}
+    dict for {leaf dx} $leaves {
+        array set leaf_trunks [lindex $saved($leaf) 0]
+        array set leaf_ys [lindex $saved($leaf) 1]
+        set x [expr {$leaf_trunks($net) + $dx}]
+        rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [lindex [lsort -real $leaf_ys($net)] 0]
+        via2 $x $y
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
+    set y [expr {$y - 0.8}]
+}
+
+# Core ports on the leaves' own port trunks
+foreach {net leaf leaf_net} {
+    vlog highpass vlog  ibtau_h highpass ibtau  ibout highpass ibout
+    iopl lowpass_pair iopl  sl lowpass_pair sl  sr lowpass_pair sr
+    ibtau_c lowpass_pair ibtau  ibsur lowpass_pair ibsur  ibdiff lowpass_pair ibdiff
+    vdd lowpass_pair vdd  vss lowpass_pair vss
+} {
+    array set leaf_trunks [lindex $saved($leaf) 0]
+    array set leaf_ys [lindex $saved($leaf) 1]
+    pin $net m3 [expr {$leaf_trunks($leaf_net) + [dict get $leaves $leaf]}] [lindex [lsort -real $leaf_ys($leaf_net)] end]
+}
+write_cell core
 
 quit -noprompt

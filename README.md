@@ -96,7 +96,9 @@ pending list.
 | `make typ` | the whole channel at typical, with a results table and a plot |
 | `make corners` | every bench at tt, slow and fast, with the mismatch runs |
 | `make test` | the project's tests and the whole sign-off |
-| `make layout`, `make model`, `make aer` | not built yet; each says so and fails |
+| `make layout` | draws the core in Magic (`layout/core.tcl`) into `build/layout/` and runs DRC, LVS and extraction on both leaves with `signoff/core.toml` |
+| `make layout_figure` | the same, then `doc/core_layout.png` |
+| `make model`, `make aer` | not built yet; each says so and fails |
 
 CI takes about 17 minutes on an 8-core machine: 1,039 s for `.ci/run` on a clean clone
 with an empty HOME, of which the sign-off's spec check took 1,010 s. Its verdict is

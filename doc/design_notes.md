@@ -280,3 +280,25 @@ hold is now a latch that only `reset` can set and the timer clears.
 - The input node `irect` carries the gate of Mlm (W/L 32/0.5) and settles with a time
   constant near 0.17 ms at the floor current alone, so after the input falls, the
   membrane keeps rising for about 40 us.
+
+## Output cascodes beside the output pair
+
+In the first drawing of the low-pass pair the two output cascodes sat at the start of the
+first output-pair row, on that row's 16 um centre line. The `iopl` riser then ran 8.6 um
+up through the n-well next to the `nc` riser, and the extracted netlist gave `iopl` 1.12 fF
+to `vdd` (the well) and 0.67 fF to `nc`, 2.4 fF to VDD-domain nodes in all against the
+limit of 1 fF. The cascodes now have a row of their own with a 1.3 um riser, and the
+second cascode is set 1.5 um apart so that no VDD-domain riser runs beside `iopl`. The
+sum is now 0.86 fF (`vdd` 0.21, `nc` 0.21, `ibtau` 0.17, `xc` 0.15, `vc` 0.12 fF), read
+from `build/signoff/core/netlists/lowpass_pair.spice` after `make layout`.
+
+## Vertical diffuser on its own diffusion
+
+The horizontal diffusers share one diffusion strip (`sl`, `dl`, `vs`, `dr`, `sr`), so the
+series pairs share their middle diffusion and `XMdl2` and `XMdr2` share the `vs`
+contact. A third device on that `vs` contact would need a T-shaped diffusion. The two
+gates beside the contact are only 0.29 um apart, so the branch for the 1 um wide `XMdv`
+has to spread them by about 1.7 um, which gives a `vs` diffusion of about 2.2 um2. That is
+more junction than the 0.58 um2 of the shared contact plus a separate `XMdv`
+contact. `XMdv` is therefore drawn on its own short diffusion (`vc`, `vs`) in the next
+row.
