@@ -1,5 +1,6 @@
 Ovaret step response over three decades of light
 .param iph=1n contrast=0.2 tstep=2m
+.csparam tstep={tstep}
 .include spice/core.spice
 .include benches/biases.inc
 Vsupply vdd 0 {vdd}
@@ -19,20 +20,26 @@ foreach light 100p 1n 10n
   alterparam iph = $light
   reset
   tran 5u 12m
-  let after = time gt 2m
+  let after = time gt tstep
   if vecmax(time) < 11.9m
     echo "error: the transient at $light stopped early"
     quit 1
   end
-  let rect = i(vprobe) * after
-  let peak = vecmax(rect)
-  let base = i(vprobe)[0]
-  if peak <= base
+  let before = (time gt (tstep - 0.5e-3)) * (time lt tstep)
+  let count = mean(before) * length(time)
+  if count < 10
+    echo "error: too few points before the step at $light"
+    quit 1
+  end
+  let base = mean(i(vprobe) * before) * length(time) / count
+  let rise = vecmax((i(vprobe) - base) * after)
+  if rise <= 0
     echo "error: no rectified response at $light"
     quit 1
   end
+  let peak = rise
   let peaks[index] = peak
-  echo "peak at $light: $&peak A over $&base A before the step"
+  echo "peak at $light: $&peak A above $&base A before the step"
   let index = index + 1
 end
 let peak_ratio = vecmax(peaks) / vecmin(peaks)

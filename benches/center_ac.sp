@@ -21,6 +21,8 @@ Ibsur bsur 0 {isur}
 Ibdiff vdd bdiff {idiff}
 Ibrect brect 0 {irect_bias}
 
+.include benches/neighbours.inc
+
 .control
 ac dec 40 1 100k
 

@@ -22,10 +22,18 @@ Ibrect brect 0 {irect_bias}
 
 .include benches/neighbours.inc
 
+* Centre current replica
+* A bench copy of the centre output device on the same gate voltage reads I_C,
+* because the deck cannot probe a device inside the core. Its drain sits where
+* the output cascode holds the real one.
+Ecentre gate_c vdd xcore.xlowpass.vc vdd 1
+XMcentre drain_c gate_c vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=6.4 ad=18.6 as=18.6 pd=129 ps=129
+Vcentre drain_c 0 {vdd-0.2}
+
 .control
 * Take the offset from a long transient, because the tau cells settle in
 * milliseconds and a failed operating point would pass silently.
-save i(vprobe) v(xcore.xlowpass.vc) v(xcore.xlowpass.vs)
+save i(vprobe) i(vcentre) v(xcore.xlowpass.vc) v(xcore.xlowpass.vs)
 tran 10u 30m
 let n = length(time)
 let tail = time gt 25m
@@ -34,13 +42,18 @@ if count < 10
   echo "error: the transient did not reach 25 ms"
   quit 1
 end
-* The centre current is I_b by design: its output pair matches the highpass
-* output diode, so the offset is given in percent of the bench's I_b.
+* Give the offset in percent of the measured centre current
 let offset = mean(i(vprobe) * tail) * n / count
-let offset_pct = 100 * offset / 1e-9
+let centre_na = 1e9 * mean(i(vcentre) * tail) * n / count
+if centre_na <= 0.05
+  echo "error: no centre current"
+  quit 1
+end
+let offset_pct = 100 * offset / (1e-9 * centre_na)
 let dv = mean((v(xcore.xlowpass.vs) - v(xcore.xlowpass.vc)) * tail) * n / count
 let vs_minus_vc_mv = 1e3 * dv
 echo "offset_pct = $&offset_pct"
 echo "vs_minus_vc_mv = $&vs_minus_vc_mv"
+echo "centre_na = $&centre_na"
 .endc
 .end

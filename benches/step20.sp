@@ -1,5 +1,5 @@
 Ovaret 20% step through the handshake
-.param iph=1n contrast=0.2 tstep=15m tstop=20m
+.param iph=1n contrast=0.2 tstep=12m tstop=17m
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .include spice/core.spice
@@ -9,5 +9,6 @@ Iph pd 0 pwl(0 {iph} {tstep} {iph} {tstep+10u} {iph*(1+contrast)})
 .include benches/probed_chain.inc
 .include benches/neighbours.inc
 .include benches/aer_harness.inc
+.param trst=2m
 .include benches/step_measure.inc
 .end

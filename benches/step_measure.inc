@@ -1,5 +1,7 @@
 * Step measurement
-* The deck sets tstep and tstop as .csparam before this include.
+* The deck sets tstep and tstop as .csparam before this include, and trst
+* after the controller harness.
+.csparam trst={trst}
 
 * Membrane view of the rectified current
 * A bench observer low-passes the probed rectifier output at 0.1 ms, which is
@@ -14,7 +16,7 @@ tran 2u $&tstop
 
 * Check that the controller came up
 let n = length(time)
-let held = (time gt 1m) * (time lt 4.9m)
+let held = (time gt 0.2 * trst) * (time lt trst - 0.1m)
 let reset_held = vecmin(v(reset_a) + 10 * (1 - held))
 if reset_held < 0.9
   echo "error: reset is not held while rst_n is low, so the controller did not load"
@@ -25,7 +27,7 @@ end
 let t = time[1,n-1]
 let req_hi = v(req_a) gt 0.9
 let req_rise = req_hi[1,n-1] gt req_hi[0,n-2]
-let steady = req_rise * (t gt 5m) * (t lt tstep)
+let steady = req_rise * (t gt trst) * (t lt tstep)
 let steady_spikes = mean(steady) * (n - 1)
 echo "steady_spikes = $&steady_spikes"
 

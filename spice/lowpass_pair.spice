@@ -3,40 +3,56 @@
 
 * tau current reference, sunk by the bench
 XMtr ibtau ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ W/L 1/30 also sets the cascode gates
-XMtc ntau ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ copy of the tau reference
-XMtn ntau ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ nMOS reference for the follower sink
+XMtc tcc ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ copy of the tau reference
+XMtk ntau ibtau tcc vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ W/L 16 on the diode's gate leaves the copy about 0.2 V
+XMtn tnc ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ nMOS reference for the follower sink
+XMtq ntau ncas tnc vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ as Mkk, so the sink copies at its own drain voltage
 XCtp ibtau vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias against edges
 XCtn ntau vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias to VSS
 
 * cascode bias of the subtracting mirror
 * Kept off ntau, because the cascode gates couple the iopl swing into their bias.
-XMqc ncas ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ copy of the tau reference
+XMqc qcc ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ copy of the tau reference
+XMqk ncas ibtau qcc vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as Mtk
 XMqn ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ cascode bias diode
 XCqn ncas vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias to VSS
 
 * centre state vc = LPF(vt), E_C
 XMsc sc xc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ shunt of the follower, 2 I_tau
 XMhc xc vc sc vdd sky130_fd_pr__pfet_01v8 W=80 L=2 ad=23.2 as=23.2 pd=161 ps=161 $ W/L 40 keeps sc about 80 mV below VDD
-XMkc xc ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ forces I_tau through Mhc
-XMlc dc vt sc vdd sky130_fd_pr__pfet_01v8 W=80 L=2 ad=23.2 as=23.2 pd=161 ps=161 $ matches Mhc
-XMdc dc dc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ diode of the pull-down mirror
-XMmc vc dc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ long, drain on a VDD node
-XMpc vc ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ charges vc with I_tau
+XMkc kcc ntau vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ forces I_tau through Mhc
+XMkk xc ncas kcc vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ W/L 8 leaves the sink about 0.15 V
+XMlc lcc vt sc vdd sky130_fd_pr__pfet_01v8 W=80 L=2 ad=23.2 as=23.2 pd=161 ps=161 $ matches Mhc
+XMlk dc ibtau lcc vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as Mtk, holds Mlc's drain to VDD
+XMdc dcc dc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ diode of the pull-down mirror
+XMdk dc ncas dcc vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ as Mmk, so Mdc and Mmc see the same drain voltage
+XMmc mcc dc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ matches Mdc
+XMmk vc ncas mcc vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ as Mkk, keeps VDD off the pull-down
+XMpc pcc ibtau vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ charges vc with I_tau
+XMpk vc ibtau pcc vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as Mtk, so the charging copy matches the follower's sink
 XCxc xc vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ follower compensation, 50 fF
 XCc vc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ C_c is 3 pF with the output gate and Mhc
 
 * surround replica of vc and diffuser gate
 XMrp ibsur ibsur vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=6.4 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ output pair density at I_b / 4
-XMdd ibdiff ibdiff ibsur vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 4 x the vertical diffuser
+XMdd ibdiff ibdiff ibsur vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ matches the vertical diffuser, which then passes up to I_diff
 XCrp ibsur vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the replica to VDD
 XCdd ibdiff vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ tracks vc, so decoupled to VDD
 
 * diffusers, sharing the vs diffusion
-XMdv vc ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ vertical, 1 nS gives tau_s 1 ms on C_s
-XMdl1 sl ibdiff dl vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ horizontal: two in series are 0.1 of the vertical
-XMdl2 dl ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ second half of the side
-XMdr1 sr ibdiff dr vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ as Mdl1
-XMdr2 dr ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ as Mdl1
+* Junction leakage on vs and the chain flows through the vertical diffuser and
+* pulls vs below vc. Its 4 nS holds that under 0.4 mV at 70 C, and the chain is
+* drawn as one strip per side whose middle diffusions carry no contact.
+XMdv vc ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.145 pd=2.6 ps=1.29 $ vertical, 4 nS against the leakage, shares vs with Mdl2
+XMdl1 sl ibdiff dl vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.125 pd=2.6 ps=0.25 $ horizontal: two in series are 0.1 of the vertical
+XMdl2 dl ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.125 as=0.145 pd=0.25 ps=1.29 $ second half of the side
+XMdr1 sr ibdiff dr vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.125 pd=2.6 ps=0.25 $ as Mdl1
+XMdr2 dr ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.125 as=0.29 pd=0.25 ps=2.6 $ as Mdl2, with a vs diffusion of its own
+
+* surround state capacitor
+* C_s is 4 pF with the output gate, so tau_s stays 1 ms on the 4 nS diffuser.
+XCs1 vs vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ half of the added 2.9 pF
+XCs2 vs vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ other half
 
 * hold the diffuser chain to VDD
 * Without these the chain nodes see only the substrate, each supply edge drags
