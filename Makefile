@@ -2,9 +2,10 @@
 
 SHELL := /bin/bash
 CONFIG := signoff/ovaret.toml
+CORE_CONFIG := signoff/core.toml
 BUILD := build
 
-.PHONY: all build typ corners layout layout_figure model aer test signoff clean
+.PHONY: all build gds typ corners layout layout_figure model aer test signoff clean
 
 all: build
 
@@ -25,21 +26,24 @@ typ: build
 	tclsh scripts/run_typ.tcl
 
 # Corners, mismatch, loops and supply injection
-corners: build
+corners: build gds
 	signoff run $(CONFIG) --only spec
 
 # Drawn core
 # Magic can report a script error and still exit 0, so the old GDS is
 # removed first and each new one checked.
-layout:
+gds:
 	rm -rf $(BUILD)/layout
 	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -T sky130A layout/core.tcl > $(BUILD)/layout/magic.log 2>&1 || { cat $(BUILD)/layout/magic.log; exit 1; }
 	for cell in highpass lowpass_pair core; do test -f $(BUILD)/layout/$$cell.gds || { tail -20 $(BUILD)/layout/magic.log; exit 1; }; done
-	signoff run signoff/core.toml --only drawn
+
+# DRC, LVS and extraction of the drawn core
+layout: gds
+	signoff run $(CORE_CONFIG) --only drawn
 
 # Figure of the drawn core
-layout_figure: layout
+layout_figure: gds
 	$(PYTHON_EXE) scripts/core_figure.py $(BUILD)/layout/core.gds doc/core_layout.png
 
 # Real-number model
@@ -50,10 +54,12 @@ model:
 aer: build
 	@echo "make aer: the logic bench, reset test and flow are not built yet (listed in signoff/pending)"; exit 1
 
-# Project tests and the whole sign-off
-test: build
+# Project tests and the whole sign-off of each configuration
+test: build gds
 	tclsh tests/all.tcl
-	signoff run $(CONFIG); status=$$?; \
+	status=0; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

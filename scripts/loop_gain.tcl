@@ -3,7 +3,10 @@
 # Usage: tclsh scripts/loop_gain.tcl TEMPLATE DEVICE TERMINAL
 #
 # The loop is opened at one terminal (d, g, s or b) of one device of the cell
-# netlist that the sign-off tool hands over in $SIGNOFF_NETLIST. That terminal
+# netlist that the sign-off tool hands over in $SIGNOFF_NETLIST. DEVICE is an
+# instance name, or the device's drain, gate and source nets as D:G:S, which
+# also finds it in an extracted netlist, where devices are renumbered and may
+# be drawn as several parallel units; every unit is then opened. That terminal
 # moves to a new node named after the old one with the suffix _open, and the
 # template deck closes the loop again for DC through a large inductor and
 # drives the opened node through a large capacitor. In the template, @NODE@
@@ -36,14 +39,25 @@ proc loopgain::open_terminal {netlist device terminal} {
         error "terminal must be one of d g s b, not '$terminal'"
     }
     set index [dict get $terminals $terminal]
+    set pattern [split $device :]
+    if {[llength $pattern] != 1 && [llength $pattern] != 3} {
+        error "device must be a name or D:G:S, not '$device'"
+    }
     set found 0
+    set cells {}
+    set cell {}
+    set nodes {}
     set out {}
     foreach line [logical_lines $netlist] {
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] > 4 && [string equal -nocase [lindex $words 0] $device]} {
+        if {[string equal -nocase [lindex $words 0] .subckt]} {
+            set cell [lindex $words 1]
+        }
+        if {[llength $words] > 4 && [matches $words $pattern]} {
             incr found
-            set node [lindex $words $index]
-            lset words $index ${node}_open
+            lappend cells $cell
+            lappend nodes [lindex $words $index]
+            lset words $index "[lindex $words $index]_open"
             set line [join $words " "]
         }
         lappend out $line
@@ -51,10 +65,32 @@ proc loopgain::open_terminal {netlist device terminal} {
     if {$found == 0} {
         error "device $device is not in the netlist"
     }
-    if {$found > 1} {
+    if {[llength $pattern] == 1 && $found > 1} {
         error "device $device appears $found times in the netlist"
     }
-    return [list [join $out \n] $node]
+    if {[llength [lsort -unique $cells]] > 1} {
+        error "device $device is found in more than one cell: [lsort -unique $cells]"
+    }
+    if {[llength [lsort -unique $nodes]] > 1} {
+        error "the units of $device have their $terminal terminal on different nodes"
+    }
+    return [list [join $out \n] [lindex $nodes 0]]
+}
+
+# Match a device line by instance name or by its drain, gate and source
+proc loopgain::matches {words pattern} {
+    if {![string match -nocase {[XM]*} [lindex $words 0]]} {
+        return 0
+    }
+    if {[llength $pattern] == 1} {
+        return [string equal -nocase [lindex $words 0] $pattern]
+    }
+    foreach net $pattern word [lrange $words 1 3] {
+        if {![string equal -nocase $net $word]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Put the header, the opened cells and the template together

@@ -75,6 +75,24 @@ test open-terminal-name {a terminal other than d g s b fails} -body {
     loopgain::open_terminal ".subckt c a\nXM1 a a a a nfet\n.ends c\n" XM1 x
 } -returnCodes error -match glob -result {*terminal must be*}
 
+test open-by-nets {every parallel unit found by its nets is opened} -body {
+    set netlist "* extracted\n.subckt c a b\nX0 a g b b nfet w=1\nX1 g g b b nfet w=1\nX2 a g b b nfet w=1\n.ends c\n"
+    lassign [loopgain::open_terminal $netlist a:g:b g] text node
+    list $node [regexp -all -line {^X[02] a g_open b b nfet w=1$} $text] [regexp -line {^X1 g g b b} $text]
+} -result {g 2 1}
+
+test open-by-nets-missing {nets that match no device fail} -body {
+    loopgain::open_terminal ".subckt c a b\nX0 a g b b nfet\n.ends c\n" b:g:a g
+} -returnCodes error -match glob -result {*b:g:a is not in the netlist*}
+
+test open-by-nets-two-cells {nets that match devices in two cells fail} -body {
+    loopgain::open_terminal ".subckt c a b\nX0 a g b b nfet\n.ends c\n.subckt d a b\nX0 a g b b nfet\n.ends d\n" a:g:b g
+} -returnCodes error -match glob -result {*more than one cell*}
+
+test open-by-nets-malformed {a pattern of two nets fails} -body {
+    loopgain::open_terminal ".subckt c a b\nX0 a g b b nfet\n.ends c\n" a:g g
+} -returnCodes error -match glob -result {*D:G:S*}
+
 test open-twice {a device name that appears twice fails} -body {
     loopgain::open_terminal ".subckt c a\nXM1 a a a a nfet\n.ends c\n.subckt d a\nXM1 a a a a nfet\n.ends d\n" XM1 g
 } -returnCodes error -match glob -result {*appears 2 times*}
