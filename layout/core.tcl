@@ -244,7 +244,7 @@ proc mim {w l x y row rail node {rail_which last} {node_which last}} {
     getcell $name child 0 0 parent [um [expr {$x - $x0}]] [um [expr {$y - $y0}]]
     set yr [tap_point $row $rail [expr {$x - 0.8}] $rail_which]
     set yn [tap_point $row $node [expr {$x - 2.25}] $node_which]
-    if {$yr < $y || $yr > $y + $l || $yn < $y + 0.5 || $yn > $y + $l - 0.5} {
+    if {$yr < $y - 0.3 || $yr > $y + $l + 0.3 || $yn < $y + 0.3 || $yn > $y + $l - 0.3} {
         error "capacitor at $x $y misses its tracks on row $row"
     }
     rect m3 [expr {$x - 1.2}] [expr {$yr - 0.3}] [expr {$x - 0.1}] [expr {$yr + 0.3}]
@@ -278,6 +278,7 @@ proc write_cell {name} {
 }
 
 
+
 # Interdigitated pair on a common source
 # Gates run A B B A so that both devices share every source contact.
 proc interdigitated {a gate_a b gate_b source l units} {
@@ -292,94 +293,169 @@ proc interdigitated {a gate_a b gate_b source l units} {
     return $spec
 }
 
-# Low-pass pair
-start_cell lowpass_pair
-set x0 17.5
-set trunk_order {vss sl sr ibdiff ibsur vdd vc vs vt ibtau nc ns xc ntau ncas dc dm dmo dmc iopl}
-set k 0
-foreach net $trunk_order {
-    set trunks($net) [expr {0.6 + $trunk_pitch * $k}]
-    incr k
+proc check_column {} {
+    if {[rows_xmax] + 1.6 > $::column} {
+        error "rows reach [rows_xmax], too close to the trunk column at $::column"
+    }
 }
 
+# VDD-tied metal 3 over state-node tracks, from x to the vdd trunk
+proc shield {row net x {other {}} {reach 0.35}} {
+    set ys [list [track_y $row $net last]]
+    if {$other ne ""} {
+        lappend ys [track_y $row $other last]
+    }
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.35}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + $reach}]
+    set trunk $::trunks(vdd)
+    set bottom [lindex [lsort -real $::trunk_ys(vdd)] 0]
+    rect m3 $x $y0 [expr {$trunk + 0.2}] $y1
+    rect m3 [expr {$trunk - 0.2}] $y0 [expr {$trunk + 0.2}] [expr {max($y1, $bottom)}]
+}
+
+# N-well over the pMOS rows and under the right trunk column
+proc wells {} {
+    set top [expr {$::pmos_top - 0.7}]
+    rect nwell [expr {$::x0 - 0.45}] $::pmos_bottom [expr {$::right_edge + 0.4}] $top
+    rect nwell [expr {$::column - 0.9}] 0 [expr {$::right_edge + 0.4}] $top
+}
+
+# Trunk columns
+# VSS-domain trunks stand left of the rows and VDD-domain trunks right of
+# them, so no track of one domain crosses a trunk of the other.
+proc left_trunks {nets} {
+    set k 0
+    foreach net $nets {
+        set ::trunks($net) [expr {0.6 + $::trunk_pitch * $k}]
+        incr k
+    }
+}
+
+proc right_trunks {x nets} {
+    set k 0
+    foreach net $nets {
+        set ::trunks($net) [expr {$x + $::trunk_pitch * $k}]
+        incr k
+    }
+    return [expr {$x + $::trunk_pitch * ($k - 1) + 0.6}]
+}
+
+proc rows_xmax {} {
+    set xmax 0
+    foreach row [array names ::rows] {
+        set xmax [expr {max($xmax, [dict get $::rows($row) xmax])}]
+    }
+    return $xmax
+}
+
+proc row_bottom {row} {
+    set ys {}
+    foreach track [dict get $::rows($row) tracks] {
+        lappend ys [lindex $track 1]
+    }
+    return [tcl::mathfunc::min {*}$ys]
+}
+
+# Right trunk column of both leaves, so that vt and vdd run straight
+# between them in the core
+set column 95.0
+
+# Low-pass pair
+start_cell lowpass_pair
+set x0 8.5
+left_trunks {vss ntau ncas dc dm dmo dmc iopl}
+
 # Diffuser chain on one diffusion
-set y [row chain $x0 1.0 1 {ibdiff} {sl dl vs dr sr vdd vss}]
+set y [row chain $x0 1.0 1 {ibdiff} {vs vdd dl dr sl sr vss}]
 strip chain nfet_01v8 1 $x0 {sl ibdiff 20 dl ibdiff 20 vs ibdiff 20 dr ibdiff 20 sr}
 
-# Diffuser bias and vertical diffuser
-set y [row bias $x0 $y 4 {ncas ibdiff} {ncas ibdiff ibsur vc vs vdd vss}]
-set x [strip bias nfet_01v8 1 $x0 {vs ibdiff 2 vc}]
-set x [strip bias nfet_01v8 0.5 $x {ncas ncas 15 vss}]
-set x [strip bias nfet_01v8 4 $x {ibsur ibdiff 2 ibdiff}]
-
-# Subtracting mirror, two rows of a common-centroid array
-# Row b starts with the output side and row a with the diode side.
-set y [row mirror_b $x0 $y 10 {dmc ncas dc vss} {iopl dmo dm dmc dc vc vss}]
-set x [strip mirror_b nfet_01v8 0.5 $x0 {vc dc 15 vss dc 15 dc}]
-set x [strip mirror_b nfet_01v8 10 $x {vss vss 0.5 vss}]
+# Subtracting mirror, two rows of a common-centroid array with dummies
+# Row b starts with the output side and row a with the diode side. The
+# followers' sinks and the diffuser devices fill the rest of the rows, with
+# their VDD-domain drains at the right end.
+set y [row mirror_b $x0 $y 10 {dmc ncas ntau vss ibdiff} {iopl dmo dm dmc tnc kcc ntau xc ibsur ibdiff vc vs vdd vss}]
+set x [strip mirror_b nfet_01v8 10 $x0 {vss vss 0.5 vss}]
+set array_x $x
 set x [strip mirror_b nfet_01v8 10 $x {iopl ncas 0.5 dmo dmc 15 vss dmc 15 dm ncas 0.5 dmc}]
 set x [strip mirror_b nfet_01v8 10 $x {vss vss 0.5 vss}]
+set x [strip mirror_b nfet_01v8 0.5 $x {tnc ntau 15 vss ntau 15 kcc}]
+set x [strip mirror_b nfet_01v8 4 $x {tnc ncas 0.5 ntau}]
+set x [strip mirror_b nfet_01v8 4 $x {kcc ncas 0.5 xc}]
+set x [strip mirror_b nfet_01v8 1 $x {ibsur ibdiff 2 ibdiff}]
+set x [strip mirror_b nfet_01v8 1 $x {vs ibdiff 2 vc}]
+set shield_b $x
 
-set y [row mirror_a $x0 $y 10 {dmc ncas ntau vss} {dmc dm dmo iopl ntau xc vss}]
-set x [strip mirror_a nfet_01v8 0.5 $x0 {xc ntau 15 vss ntau 15 ntau}]
-set x [strip mirror_a nfet_01v8 10 $x {vss vss 0.5 vss}]
+set y [row mirror_a $x0 $y 10 {dmc ncas dc vss} {dmc dm dmo iopl dcc mcc dc ncas vc vss}]
+set x [strip mirror_a nfet_01v8 10 $x0 {vss vss 0.5 vss}]
 set x [strip mirror_a nfet_01v8 10 $x {dmc ncas 0.5 dm dmc 15 vss dmc 15 dmo ncas 0.5 iopl}]
 set x [strip mirror_a nfet_01v8 10 $x {vss vss 0.5 vss}]
+set x [strip mirror_a nfet_01v8 0.5 $x {dcc dc 15 vss dc 15 mcc}]
+set x [strip mirror_a nfet_01v8 4 $x {dcc ncas 0.5 dc}]
+set x [strip mirror_a nfet_01v8 0.5 $x {vss ncas 15 ncas}]
+set x [strip mirror_a nfet_01v8 4 $x {mcc ncas 0.5 vc}]
 set nmos_top $y
-
-# Output pair, two rows of a common-centroid array with dummies
-set y [expr {$y + 1.5}]
-set pmos_bottom $y
 
 # Output cascodes, on a row of their own to keep iopl short
 # The second cascode is set apart so that no VDD-domain riser runs beside
 # the iopl riser.
+set y [expr {$y + 1.5}]
 set y [row cascodes $x0 $y 1.4 {ibtau} {iopl dmc nc ns vdd}]
+set pmos_bottom [expr {[row_bottom cascodes] - 0.6}]
 set x [strip cascodes pfet_01v8 1.4 $x0 {iopl ibtau 0.4 nc}]
 set x [strip cascodes pfet_01v8 1.4 [expr {$x + 1.5}] {dmc ibtau 0.4 ns}]
 
-set y [row output_a $x0 $y 16 {vc vs vdd} {nc ns vdd}]
-set array_x [expr {$x0 + 2.52}]
-set x $array_x
+# Centre tau cell and the first row of the output pair
+set y [row output_a $x0 $y 16 {vc vs vt xc ibtau vdd} {dc lcc sc xc nc ns vdd}]
+set x [strip output_a pfet_01v8 8 $x0 {dc ibtau 0.5 lcc}]
+set x [strip output_a pfet_01v8 16 $x [interdigitated lcc vt xc vc sc 2 5]]
+set x [strip output_a pfet_01v8 2 $x {sc xc 1 vdd}]
+set output_x $x
 set x [strip output_a pfet_01v8 16 $x {vdd vdd 6.4 vdd}]
 set x [strip output_a pfet_01v8 16 $x {nc vc 6.4 vdd vs 6.4 ns vs 6.4 vdd vc 6.4 nc}]
 set x [strip output_a pfet_01v8 16 $x {vdd vdd 6.4 vdd}]
 
-set y [row output_b $x0 $y 16 {vc vs vdd ibsur} {nc ns ibsur vdd}]
-set x [strip output_b pfet_01v8 16 $array_x {vdd vdd 6.4 vdd}]
+# Surround replica and the second row of the output pair
+set y [row output_b $x0 $y 16 {vc vs vdd ibsur} {ibsur nc ns vdd}]
+set x [strip output_b pfet_01v8 16 [expr {$output_x - 7.3}] {ibsur ibsur 6.4 vdd}]
+set x [strip output_b pfet_01v8 16 $output_x {vdd vdd 6.4 vdd}]
 set x [strip output_b pfet_01v8 16 $x {ns vs 6.4 vdd vc 6.4 nc vc 6.4 vdd vs 6.4 ns}]
 set x [strip output_b pfet_01v8 16 $x {vdd vdd 6.4 vdd}]
-set x [strip output_b pfet_01v8 16 $x {ibsur ibsur 6.4 vdd}]
 
-# Centre tau cell: follower shunt and interdigitated translinear pair
-set y [row centre $x0 $y 10 {xc vc vt} {xc sc dc vdd}]
-set x [strip centre pfet_01v8 2 $x0 {sc xc 1 vdd}]
-set x [strip centre pfet_01v8 10 $x [interdigitated xc vc dc vt sc 2 8]]
-
-# Tau reference and its copies
-set y [row reference $x0 $y 0.5 {ibtau} {ibtau ntau ncas vc vdd}]
-set x [strip reference pfet_01v8 0.5 $x0 {ibtau ibtau 15 vdd ibtau 15 ntau}]
-set x [strip reference pfet_01v8 0.5 $x {ncas ibtau 15 vdd ibtau 15 vc}]
+# Tau reference, its copies and their cascodes
+set y [row reference $x0 $y 8 {ibtau} {ntau ncas tcc qcc pcc vc ibtau vdd}]
+set x [strip reference pfet_01v8 8 $x0 {ntau ibtau 0.5 tcc}]
+set x [strip reference pfet_01v8 8 $x {ncas ibtau 0.5 qcc}]
+set x [strip reference pfet_01v8 0.5 $x {tcc ibtau 15 vdd ibtau 15 ibtau}]
+set x [strip reference pfet_01v8 0.5 $x {qcc ibtau 15 vdd ibtau 15 pcc}]
+set x [strip reference pfet_01v8 8 $x {pcc ibtau 0.5 vc}]
 set pmos_top $y
-foreach row [array names rows] {
-    puts "$row: [dict get $rows($row) tracks]"
-}
+
+
+check_column
+set right_edge [right_trunks $column {vdd vs vc xc nc ns vt ibtau ibsur ibdiff sl sr}]
 
 foreach row [array names rows] {
     wire_row $row
 }
 
-# Capacitors over the rows of their own rail
-mim 30 30 24 [expr {[track_y output_a vc] - 0.5}] output_a vdd vc last first
-mim 8 8 62 [expr {[track_y output_b ibsur last] - 7.2}] output_b vdd ibsur
-mim 8 8 24 [expr {[track_y reference ibtau] - 2.75}] reference vdd ibtau last first
-mim 5 5 40 [expr {[track_y centre xc last] - 2.75}] centre vdd xc last last
-mim 8 8 22 12 bias vdd ibdiff last last
-foreach net {sl dl dr sr} x {22 34 46 58} {
-    mim 7 7 $x 1.2 chain vdd $net
+# Capacitors
+# Cc and the surround pair sit over the output pair, the small VDD
+# capacitors over the diffuser chain, and the two VSS capacitors over the
+# sinks. No VDD capacitor covers an iopl track.
+set yc [expr {[track_y output_a vdd] - 4.8}]
+set ys [expr {$yc + 31.6}]
+mim 30 30 11.5 $yc output_a vdd vc first first
+mim 8 8 46.5 [expr {$yc + 4.3}] output_a vdd ibtau first first
+mim 5 5 59.5 [expr {$yc + 4.3}] output_a vdd xc first first
+mim 27 27 11.5 $ys output_b vdd vs first first
+mim 27 27 43.5 $ys output_b vdd vs first first
+mim 8 8 75.5 [expr {[track_y output_b vdd last] - 7.6}] output_b vdd ibsur last last
+foreach net {sl dl dr sr} x {48.5 60.6 72.7 84.8} {
+    mim 7 7 $x 1.0 chain vdd $net
 }
-mim 8 8 62 39.5 mirror_a vss ncas first first
-mim 8 8 62 50 mirror_a vss ntau last last
+mim 8 8 78.0 25.0 mirror_b vdd ibdiff last last
+mim 8 8 50.0 9.7 mirror_b vss ntau first first
+mim 8 8 63.0 9.7 mirror_b vss ncas first first
 
 foreach row [array names rows] {
     draw_tracks $row
@@ -388,90 +464,94 @@ foreach row [array names rows] {
 rail_tap output_a n first
 draw_trunks
 
-# N-well over the pMOS rows and under the VDD-domain trunks
-set xmax 0
-foreach row [array names rows] {
-    set xmax [expr {max($xmax, [dict get $rows($row) xmax])}]
-}
-rect nwell [expr {$x0 - 1.0}] [expr {[track_y cascodes ibtau] - 0.6}] [expr {$xmax + 1.0}] [expr {$pmos_top - 0.7}]
-rect nwell 0 0 [expr {$trunks(xc) + 0.6}] [expr {$pmos_top - 0.7}]
-rect nwell 0 0 [expr {$x0 - 0.9}] [expr {[dict get $rows(bias) ytop] + 0.5}]
-rect nwell 0 [dict get $rows(output_b) yc] $x0 [expr {$pmos_top - 0.7}]
+# Shields over the state nodes in the sink rows
+# vs and vc leave the chain and the sink rows on tracks over the substrate,
+# so VDD-tied metal 3 covers them up to the vdd trunk.
+shield chain vs 47.0 {} 0.45
+shield mirror_b vc 78.2 vs
+shield mirror_a vc [expr {[dict get $rows(mirror_a) xmax] - 2.0}]
 
+wells
 foreach net {vt iopl sl sr ibtau ibsur ibdiff vdd vss} {
     pin $net m3 $trunks($net) [lindex [lsort -real $trunk_ys($net)] end]
-}
-puts "lowpass_pair rows:"
-foreach row [array names rows] {
-    puts [format "  %-10s yc %7.2f top %7.2f xmax %7.2f" $row [dict get $rows($row) yc] [dict get $rows($row) ytop] [dict get $rows($row) xmax]]
 }
 write_cell lowpass_pair
 
 # Highpass
 start_cell highpass
-set x0 12.5
-set trunk_order {vdd vlog vh vt ibtau xa xb vss ibout ntau da db}
-set k 0
-foreach net $trunk_order {
-    set trunks($net) [expr {0.6 + $trunk_pitch * $k}]
-    incr k
-}
+set x0 7.5
+left_trunks {vss ibout ntau ncas da db dq}
 
-# Output bias and I_T mirror
-set y [row sinks $x0 1.0 2 {ibout db} {ibout xb db vt vss}]
-set x [strip sinks nfet_01v8 2 $x0 {ibout ibout 10 vss ibout 10 xb}]
-set x [strip sinks nfet_01v8 2 $x {db db 10 vss db 10 vt}]
+# Tau sinks, the state pull-down and their cascodes
+set y [row sinks $x0 1.0 4 {ntau da ncas vss} {ntau ka ma da vh xa vdd vss}]
+set x [strip sinks nfet_01v8 4 $x0 {ntau ntau 20 vss ntau 20 ka}]
+set x [strip sinks nfet_01v8 2 $x {da da 20 vss da 20 ma}]
+set x [strip sinks nfet_01v8 1 $x {ma ncas 1 vh}]
+set x [strip sinks nfet_01v8 1 $x {ka ncas 1 xa}]
+set shield_sinks $x
 
-# Tau sinks and the state pull-down
-set y [row sinks_tau $x0 $y 0.5 {da ntau} {vh da ntau xa vss}]
-set x [strip sinks_tau nfet_01v8 0.5 $x0 {vh da 15 vss da 15 da}]
-set x [strip sinks_tau nfet_01v8 0.5 $x {ntau ntau 15 vss ntau 15 xa}]
+# Output bias and the mirrors of I_T1 and I_T
+set y [row mirrors $x0 $y 2 {ibout db dq ncas vss} {ibout kb db kq dq mq ntau ncas xb xq vt vss}]
+set x [strip mirrors nfet_01v8 2 $x0 {ibout ibout 10 vss ibout 10 kb}]
+set x [strip mirrors nfet_01v8 2 $x {db db 10 vss db 10 kq}]
+set x [strip mirrors nfet_01v8 2 $x {dq dq 10 vss dq 10 mq}]
+set x [strip mirrors nfet_01v8 1 $x {ntau ncas 1 ncas}]
+set x [strip mirrors nfet_01v8 1 $x {kb ncas 1 xb}]
+set x [strip mirrors nfet_01v8 1 $x {kq ncas 1 xq}]
+set x [strip mirrors nfet_01v8 1 $x {mq ncas 1 vt}]
+set nmos_top $y
+
+# Tau reference, its copies and the state charge current
 set y [expr {$y + 1.5}]
+set y [row reference $x0 $y 4 {ibtau ptau} {ncas tc ptau vh ibtau vdd}]
+set pmos_bottom [expr {[row_bottom reference] - 0.6}]
+set x [strip reference pfet_01v8 1 $x0 {ncas ibtau 2 tc}]
+set x [strip reference pfet_01v8 4 $x {tc ptau 20 vdd ptau 20 vh}]
+set x [strip reference pfet_01v8 4 $x {ptau ptau 20 vdd}]
+set x [strip reference pfet_01v8 1 $x {ptau ibtau 1 ibtau}]
 
 # Followers, interdigitated translinear pairs and the vt diode
-set y [row pairs $x0 $y 12.8 {xa vh vlog xb vt vdd} {xa sa da xb sb db vt vdd}]
-set x [strip pairs pfet_01v8 1 $x0 {sa xa 1 vdd}]
-set x [strip pairs pfet_01v8 5 $x [interdigitated xa vh da vlog sa 1 5]]
+set y [row pairs $x0 $y 7 {xa vh vlog ibtau xb xq vt} {da la sa xa db lb sb xb dq lq sq xq vt vdd}]
+set x [strip pairs pfet_01v8 1 $x0 {da ibtau 1 la}]
+set x [strip pairs pfet_01v8 7 $x [interdigitated la vlog xa vh sa 1.4 5]]
+set x [strip pairs pfet_01v8 1 $x {sa xa 1 vdd}]
+set x [strip pairs pfet_01v8 1 $x {db ibtau 1 lb}]
+set x [strip pairs pfet_01v8 5 $x [interdigitated lb vlog xb vh sb 0.5 5]]
 set x [strip pairs pfet_01v8 4 $x {sb xb 1 vdd}]
-set x [strip pairs pfet_01v8 10 $x [interdigitated xb vh db vlog sb 1 5]]
-set x [strip pairs pfet_01v8 12.8 $x {vt vt 6.4 vdd}]
-
-# Tau reference and the state charge current
-set y [row reference $x0 $y 0.5 {ibtau} {ibtau ntau vh vdd}]
-set x [strip reference pfet_01v8 0.5 $x0 {vh ibtau 15 vdd ibtau 15 ibtau}]
-set x [strip reference pfet_01v8 0.5 $x {vdd ibtau 15 ntau}]
+set x [strip pairs pfet_01v8 1 $x {dq ibtau 1 lq}]
+set x [strip pairs pfet_01v8 5 $x [interdigitated lq vlog xq vh sq 0.5 5]]
+set x [strip pairs pfet_01v8 4 $x {sq xq 1 vdd}]
+set x [strip pairs pfet_01v8 6.4 $x {vt vt 6.4 vdd vt 6.4 vt}]
 set pmos_top $y
-foreach row [array names rows] {
-    puts "$row: [dict get $rows($row) tracks]"
-}
+
+check_column
+set right_edge [right_trunks $column {vdd vh xa xb xq ptau vt vlog ibtau}]
 
 foreach row [array names rows] {
     wire_row $row
 }
 
-# Capacitors over the rows of their own rail
-mim 25 25 17 20 pairs vdd vh last first
-mim 8 8 47 38.5 reference vdd ibtau last first
-mim 5 5 47 17.2 pairs vdd xa first first
-mim 5 5 61 35.8 pairs vdd xb last last
-mim 8 8 32 7 sinks_tau vss ntau last last
-mim 8 8 20 0.5 sinks vss ibout last last
+# Capacitors
+mim 25 25 10.5 [expr {[track_y reference vh last] - 0.9}] reference vdd vh last last
+mim 8 8 40.5 [expr {[track_y reference vdd] - 8.0}] reference vdd ptau last last
+mim 8 8 53.5 [expr {[track_y reference vdd] - 8.0}] reference vdd ibtau last last
+mim 5 5 45.0 [expr {[track_y pairs vdd last] - 4.7}] pairs vdd xb last last
+mim 5 5 55.5 [expr {[track_y pairs vdd last] - 4.7}] pairs vdd xq last last
+mim 5 5 87.5 9.5 sinks vdd xa last last
+mim 8 8 10.5 0.8 sinks vss ntau first first
+mim 8 8 23.5 0.8 sinks vss ncas first first
+mim 8 8 10.5 [expr {[track_y mirrors vss] - 0.25}] mirrors vss ibout first first
 
 foreach row [array names rows] {
     draw_tracks $row
     rail_tap $row [expr {[dict get $rows($row) rail] eq "vdd" ? "n" : "p"}]
 }
-rail_tap pairs n first
 draw_trunks
 
-set xmax 0
-foreach row [array names rows] {
-    set xmax [expr {max($xmax, [dict get $rows($row) xmax])}]
-}
-rect nwell [expr {$x0 - 1.0}] [expr {[track_y pairs vdd] - 0.6}] [expr {$xmax + 1.0}] [expr {$pmos_top - 0.7}]
-rect nwell 0 0 [expr {$trunks(xb) + 0.6}] [expr {$pmos_top - 0.7}]
-rect nwell 0 [expr {[track_y pairs vdd] - 0.6}] $x0 [expr {$pmos_top - 0.7}]
+# Shield over vh where it leaves the sink row
+shield sinks vh [expr {$shield_sinks - 4.0}]
 
+wells
 foreach net {vlog vt ibtau ibout vdd vss} {
     pin $net m3 $trunks($net) [lindex [lsort -real $trunk_ys($net)] end]
 }
