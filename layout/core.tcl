@@ -557,32 +557,41 @@ foreach net {vlog vt ibtau ibout vdd vss} {
 }
 write_cell highpass
 
-# Core: the two leaves side by side
-# vt, vdd and vss run under both leaves on metal 2, each from its own
-# trunk extended downwards, so nothing crosses the capacitors.
+# Core: the highpass stacked over the low-pass pair
+# Both leaves put vss first in the left column and vdd and vt at the same
+# places in the right one, so those trunks simply run on between them.
 start_cell core
 box values 0 0 0 0
 getcell lowpass_pair child 0 0 parent 0 0
 select top cell
-set offset [expr {[lindex [select bbox] 2] + 4.0}]
+set lowpass_top [lindex [select bbox] 3]
+select clear
 box values 0 0 0 0
-getcell highpass child 0 0 parent [um $offset] 0
+getcell highpass child 0 0 parent 0 0
+select top cell
+set highpass_bottom [lindex [select bbox] 1]
+select clear
+set offset [snapped [expr {$lowpass_top + 2.0 - $highpass_bottom}]]
+select top cell
+select cell highpass_0
+delete
+box values 0 0 0 0
+getcell highpass child 0 0 parent 0 [um $offset]
+select clear
 
 set leaves [dict create lowpass_pair 0 highpass $offset]
-set y -1.5
-foreach net {vt vdd vss} {
-    set xs {}
-    dict for {leaf dx} $leaves {
-        array set leaf_trunks [lindex $saved($leaf) 0]
-        array set leaf_ys [lindex $saved($leaf) 1]
-        set x [expr {$leaf_trunks($net) + $dx}]
-        rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [lindex [lsort -real $leaf_ys($net)] 0]
-        via2 $x $y
-        lappend xs $x
+foreach net {vss vdd vt} {
+    array set low [lindex $saved(lowpass_pair) 0]
+    array set low_ys [lindex $saved(lowpass_pair) 1]
+    array set high [lindex $saved(highpass) 0]
+    array set high_ys [lindex $saved(highpass) 1]
+    if {$low($net) != $high($net)} {
+        error "core: the $net trunks of the leaves are not aligned"
     }
-    set xs [lsort -real $xs]
-    rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
-    set y [expr {$y - 0.8}]
+    set x $low($net)
+    set y0 [lindex [lsort -real $low_ys($net)] end]
+    set y1 [expr {[lindex [lsort -real $high_ys($net)] 0] + $offset}]
+    rect m3 [expr {$x - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
 }
 
 # Core ports on the leaves' own port trunks
@@ -594,8 +603,10 @@ foreach {net leaf leaf_net} {
 } {
     array set leaf_trunks [lindex $saved($leaf) 0]
     array set leaf_ys [lindex $saved($leaf) 1]
-    pin $net m3 [expr {$leaf_trunks($leaf_net) + [dict get $leaves $leaf]}] [lindex [lsort -real $leaf_ys($leaf_net)] end]
+    pin $net m3 $leaf_trunks($leaf_net) [expr {[lindex [lsort -real $leaf_ys($leaf_net)] end] + [dict get $leaves $leaf]}]
 }
+select top cell
+puts [format "core extent: %s" [select bbox]]
 write_cell core
 
 quit -noprompt
