@@ -302,3 +302,36 @@ has to spread them by about 1.7 um, which gives a `vs` diffusion of about 2.2 um
 more junction than the 0.58 um2 of the shared contact plus a separate `XMdv`
 contact. `XMdv` is therefore drawn on its own short diffusion (`vc`, `vs`) in the next
 row.
+
+## Core redrawn for the revised netlists
+
+Both leaves were redrawn for the cascoded netlists. VSS-domain trunks now stand left
+of the rows and VDD-domain trunks right of them, so that a track of one domain never
+crosses a trunk of the other. Devices with VSS-domain drains sit at the left end of
+their rows and those with VDD-domain drains at the right end, and every track stays
+short on the side of its own trunk. Both leaves put their right column at x = 95 um
+with `vdd` and `vt` at the same places, so the core stacks the highpass over the
+low-pass pair and runs `vss`, `vdd` and `vt` straight between them.
+
+The state nodes leave the sink rows over the substrate only as short pieces of track
+(`vs` in the diffuser chain and the surround row, `vc` in both mirror rows, `vh` in the
+highpass sink row). Each is covered by metal 3 tied to the `vdd` trunk or by the bottom
+plate of a VDD capacitor.
+
+| cell | area | DRC (Magic, KLayout) | LVS |
+|---|---|---|---|
+| `highpass` | 6,650 um2 | 0, 0 | match, 43 devices |
+| `lowpass_pair` | 13,389 um2 | 0, 0 | match |
+| `core` | 20,405 um2 (104.4 x 195.5 um) | 0, 0 | match (scratch configuration) |
+
+The extracted `iopl` coupling to VDD-domain nets is 0.42 fF (`nc` 0.21, `vdd` 0.15,
+`ibtau` 0.06 fF), from `signoff sim signoff/core.toml iopl_coupling --corner tt`. The
+centre peak of the extracted core is 316 to 335 Hz over the three corners.
+
+The core is still about five times the planned 60 x 70 um. The diffuser chain is one
+strip of 81 um, which sets the low-pass pair's width, and the mirror and sink rows
+carry no capacitor because no VDD plate may cover an `iopl` track.
+
+The diffusions `dl` and `dr` are contacted, because `XCdl` and `XCdr` connect to them.
+The schematic gives `XMdl1`, `XMdl2`, `XMdr1` and `XMdr2` 0.125 um2 and 0.25 um there,
+for an uncontacted diffusion, while the drawn contacted diffusion is 0.29 um long.
