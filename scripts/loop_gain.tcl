@@ -56,8 +56,9 @@ proc loopgain::open_terminal {netlist device terminal} {
         if {[llength $words] > 4 && [matches $words $pattern]} {
             incr found
             lappend cells $cell
-            lappend nodes [lindex $words $index]
-            lset words $index "[lindex $words $index]_open"
+            set at [position $words $pattern $index]
+            lappend nodes [lindex $words $at]
+            lset words $at "[lindex $words $at]_open"
             set line [join $words " "]
         }
         lappend out $line
@@ -78,6 +79,8 @@ proc loopgain::open_terminal {netlist device terminal} {
 }
 
 # Match a device line by instance name or by its drain, gate and source
+# An extraction may list a device's source first, so drain and source match in
+# either order.
 proc loopgain::matches {words pattern} {
     if {![string match -nocase {[XM]*} [lindex $words 0]]} {
         return 0
@@ -85,12 +88,25 @@ proc loopgain::matches {words pattern} {
     if {[llength $pattern] == 1} {
         return [string equal -nocase [lindex $words 0] $pattern]
     }
-    foreach net $pattern word [lrange $words 1 3] {
-        if {![string equal -nocase $net $word]} {
-            return 0
-        }
+    lassign $pattern drain gate source
+    lassign [lrange $words 1 3] first middle last
+    if {![string equal -nocase $gate $middle]} {
+        return 0
     }
-    return 1
+    return [expr {([string equal -nocase $drain $first] && [string equal -nocase $source $last])
+        || ([string equal -nocase $drain $last] && [string equal -nocase $source $first])}]
+}
+
+# Word index of the terminal to open on a matched line
+proc loopgain::position {words pattern index} {
+    if {[llength $pattern] == 1 || $index == 2 || $index == 4} {
+        return $index
+    }
+    set net [lindex $pattern [expr {$index == 1 ? 0 : 2}]]
+    if {[string equal -nocase [lindex $words 1] $net]} {
+        return 1
+    }
+    return 3
 }
 
 # Put the header, the opened cells and the template together

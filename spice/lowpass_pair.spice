@@ -42,12 +42,12 @@ XCdd ibdiff vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ tracks vc, so decoupled to 
 * diffusers, sharing the vs diffusion
 * Junction leakage on vs and the chain flows through the vertical diffuser and
 * pulls vs below vc. Its 4 nS holds that under 0.4 mV at 70 C, and the chain is
-* drawn as one strip whose middle diffusions carry no contact.
+* drawn as one strip in which neighbouring diffusers share each diffusion.
 XMdv vc ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ vertical, 4 nS against the leakage
-XMdl1 sl ibdiff dl vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.125 pd=2.6 ps=0.25 $ horizontal: two in series are 0.1 of the vertical
-XMdl2 dl ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.125 as=0.145 pd=0.25 ps=1.29 $ second half of the side
-XMdr1 sr ibdiff dr vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.125 pd=2.6 ps=0.25 $ as Mdl1
-XMdr2 dr ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.125 as=0.145 pd=0.25 ps=1.29 $ as Mdl2, sharing its vs diffusion
+XMdl1 sl ibdiff dl vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.145 pd=2.6 ps=1.29 $ horizontal: two in series are 0.1 of the vertical
+XMdl2 dl ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ second half of the side
+XMdr1 sr ibdiff dr vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.145 pd=2.6 ps=1.29 $ as Mdl1
+XMdr2 dr ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ as Mdl2, sharing its vs diffusion
 
 * surround state capacitor
 * C_s is 4 pF with the output gate, so tau_s stays 1 ms on the 4 nS diffuser.

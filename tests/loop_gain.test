@@ -81,9 +81,15 @@ test open-by-nets {every parallel unit found by its nets is opened} -body {
     list $node [regexp -all -line {^X[02] a g_open b b nfet w=1$} $text] [regexp -line {^X1 g g b b} $text]
 } -result {g 2 1}
 
+test open-by-nets-swapped {a unit listed source first is found, and its drain is opened where it stands} -body {
+    set netlist ".subckt c a b\nX0 b g a b nfet w=1\nX1 a g b b nfet w=1\n.ends c\n"
+    lassign [loopgain::open_terminal $netlist a:g:b d] text node
+    list $node [regexp -line {^X0 b g a_open b nfet w=1$} $text] [regexp -line {^X1 a_open g b b nfet w=1$} $text]
+} -result {a 1 1}
+
 test open-by-nets-missing {nets that match no device fail} -body {
-    loopgain::open_terminal ".subckt c a b\nX0 a g b b nfet\n.ends c\n" b:g:a g
-} -returnCodes error -match glob -result {*b:g:a is not in the netlist*}
+    loopgain::open_terminal ".subckt c a b\nX0 a g b b nfet\n.ends c\n" a:b:g g
+} -returnCodes error -match glob -result {*a:b:g is not in the netlist*}
 
 test open-by-nets-two-cells {nets that match devices in two cells fail} -body {
     loopgain::open_terminal ".subckt c a b\nX0 a g b b nfet\n.ends c\n.subckt d a b\nX0 a g b b nfet\n.ends d\n" a:g:b g
