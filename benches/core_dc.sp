@@ -33,7 +33,7 @@ Vcentre drain_c 0 {vdd-0.2}
 .control
 * Take the offset from a long transient, because the tau cells settle in
 * milliseconds and a failed operating point would pass silently.
-save i(vprobe) i(vcentre) v(xcore.xlowpass.vc) v(xcore.xlowpass.vs)
+save i(vprobe) i(vcentre) v(xcore.xlowpass.vc) v(xcore.xlowpass.vs) v(bpr) v(btauh) v(btauc) v(bsur) v(brect) v(bout) v(bdiff) v(vdd)
 tran 10u 30m
 let n = length(time)
 let tail = time gt 25m
@@ -55,5 +55,23 @@ let vs_minus_vc_mv = 1e3 * dv
 echo "offset_pct = $&offset_pct"
 echo "vs_minus_vc_mv = $&vs_minus_vc_mv"
 echo "centre_na = $&centre_na"
+
+* Headroom of the bench bias ports
+* A real current sink needs its node well above VSS, and a real source needs
+* its node well below VDD.
+let last = n - 1
+let sunk = vector(5)
+let sunk[0] = v(bpr)[last]
+let sunk[1] = v(btauh)[last]
+let sunk[2] = v(btauc)[last]
+let sunk[3] = v(bsur)[last]
+let sunk[4] = v(brect)[last]
+let sink_headroom_v = vecmin(sunk)
+let sourced = vector(2)
+let sourced[0] = v(vdd)[last] - v(bout)[last]
+let sourced[1] = v(vdd)[last] - v(bdiff)[last]
+let source_headroom_v = vecmin(sourced)
+echo "sink_headroom_v = $&sink_headroom_v"
+echo "source_headroom_v = $&source_headroom_v"
 .endc
 .end

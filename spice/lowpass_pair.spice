@@ -35,24 +35,25 @@ XCc vc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ C_c is 3 pF with the output ga
 
 * surround replica of vc and diffuser gate
 XMrp ibsur ibsur vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=6.4 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ output pair density at I_b / 4
-XMdd ibdiff ibdiff ibsur vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ matches the vertical diffuser, which then passes up to I_diff
+XMdd ibdiff ibdiff ibsur vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ matches the vertical diffuser, which then passes up to I_diff
 XCrp ibsur vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the replica to VDD
 XCdd ibdiff vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ tracks vc, so decoupled to VDD
 
 * diffusers, sharing the vs diffusion
 * Junction leakage on vs and the chain flows through the vertical diffuser and
-* pulls vs below vc. Its 4 nS holds that under 0.4 mV at 70 C, and the chain is
+* pulls vs below vc. Its 6 nS holds that near 0.2 mV at 70 C, and the chain is
 * drawn as one strip in which neighbouring diffusers share each diffusion.
-XMdv vc ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ vertical, 4 nS against the leakage
+XMdv vc ibdiff vs vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ vertical, 6 nS against the leakage; W/L 2 puts the gate low enough that the 1/20 horizontals pass a quarter of the first cut's weight
 XMdl1 sl ibdiff dl vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.145 pd=2.6 ps=1.29 $ horizontal: two in series are 0.1 of the vertical
 XMdl2 dl ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ second half of the side
 XMdr1 sr ibdiff dr vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.145 pd=2.6 ps=1.29 $ as Mdl1
 XMdr2 dr ibdiff vs vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ as Mdl2, sharing its vs diffusion
 
 * surround state capacitor
-* C_s is 4 pF with the output gate, so tau_s stays 1 ms on the 4 nS diffuser.
-XCs1 vs vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ half of the added 2.9 pF
-XCs2 vs vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ other half
+* C_s is 5.4 pF with the output gate, so tau_s is 0.9 ms on the 6 nS diffuser.
+XCs1 vs vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ a third of the added 4.4 pF
+XCs2 vs vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ second third
+XCs3 vs vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ last third
 
 * hold the diffuser chain to VDD
 * Without these the chain nodes see only the substrate, each supply edge drags
