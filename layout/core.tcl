@@ -381,8 +381,8 @@ set x [strip mirror_b nfet_01v8 10 $x {vss vss 0.5 vss}]
 set x [strip mirror_b nfet_01v8 0.5 $x {tnc ntau 15 vss ntau 15 kcc}]
 set x [strip mirror_b nfet_01v8 4 $x {tnc ncas 0.5 ntau}]
 set x [strip mirror_b nfet_01v8 4 $x {kcc ncas 0.5 xc}]
-set x [strip mirror_b nfet_01v8 1 $x {ibsur ibdiff 2 ibdiff}]
-set x [strip mirror_b nfet_01v8 1 $x {vs ibdiff 2 vc}]
+set x [strip mirror_b nfet_01v8 4 $x {ibsur ibdiff 2 ibdiff}]
+set x [strip mirror_b nfet_01v8 4 $x {vs ibdiff 2 vc}]
 set shield_b $x
 
 set y [row mirror_a $x0 $y 10 {dmc ncas dc vss} {dmc dm dmo iopl dcc mcc dc ncas vc vss}]
@@ -439,14 +439,15 @@ foreach row [array names rows] {
 }
 
 # Capacitors
-# Cc and the surround pair sit over the output pair, the small VDD
-# capacitors over the diffuser chain, and the two VSS capacitors over the
-# sinks. No VDD capacitor covers an iopl track.
+# Cc and the three surround capacitors sit over the output pair, the small
+# VDD capacitors over the diffuser chain, and the two VSS capacitors over
+# the sinks. No VDD capacitor covers an iopl track.
 set yc [expr {[track_y output_a vdd] - 4.8}]
 set ys [expr {$yc + 31.6}]
 mim 30 30 11.5 $yc output_a vdd vc first first
-mim 8 8 46.5 [expr {$yc + 4.3}] output_a vdd ibtau first first
-mim 5 5 59.5 [expr {$yc + 4.3}] output_a vdd xc first first
+mim 27 27 46.5 $yc output_a vdd vs first first
+mim 8 8 78.5 [expr {$yc + 4.3}] output_a vdd ibtau first first
+mim 5 5 78.5 [expr {[track_y output_a vdd last] - 4.65}] output_a vdd xc last last
 mim 27 27 11.5 $ys output_b vdd vs first first
 mim 27 27 43.5 $ys output_b vdd vs first first
 mim 8 8 75.5 [expr {[track_y output_b vdd last] - 7.6}] output_b vdd ibsur last last
