@@ -96,8 +96,9 @@ proc strip {row model w x spec} {
 
 # Row frame: tracks under the gates and over the diffusions
 # Track lists run from the devices outwards; the last top track is the
-# row's rail, which carries the well or substrate tap.
-proc row {name x0 ybase w bottom top} {
+# row's rail, which carries the well or substrate tap. Nets listed as inner
+# are diffusions shared inside a strip and get no riser.
+proc row {name x0 ybase w bottom top {inner {}}} {
     set pitch $::track_pitch
     set yc [expr {$ybase + $pitch * ([llength $bottom] - 1) + 0.95 + $w / 2.0}]
     set tracks {}
@@ -113,7 +114,7 @@ proc row {name x0 ybase w bottom top} {
     }
     set rail [lindex $top end]
     set ::rows($name) [dict create yc [snapped $yc] w $w tracks $tracks rail $rail \
-        xmin $x0 xmax 0 wells {} \
+        xmin $x0 xmax 0 wells {} inner $inner \
         ytop [snapped [expr {$yc + $w / 2.0 + 0.6 + $pitch * ([llength $top] - 1)}]]]
     set ::points($name) {}
     return [expr {[dict get $::rows($name) ytop] + 1.3}]
@@ -145,6 +146,9 @@ proc wire_row {row} {
     set span {}
     foreach point $::points($row) {
         lassign $point kind x net pady
+        if {$kind eq "sd" && $net in [dict get $::rows($row) inner]} {
+            continue
+        }
         if {$kind eq "gate"} {
             set y [track_y $row $net]
             if {$y > $yc} {
@@ -491,12 +495,14 @@ set x [strip sinks nfet_01v8 1 $x {ma ncas 1 vh}]
 set x [strip sinks nfet_01v8 1 $x {ka ncas 1 xa}]
 set shield_sinks $x
 
-# Output bias and the mirrors of I_T1 and I_T
-set y [row mirrors $x0 $y 2 {ibout db dq ncas vss} {ibout kb db kq dq mq ntau ncas xb xq vt vss}]
+# Output bias, the mirrors of I_T1 and I_T, and the pMOS cascode bias sink
+set y [row mirrors $x0 $y 4 {ibout db dq ntau ncas vss} {ibout kb db kq dq mq ntau nbc ncas pcas xb xq vt vss}]
 set x [strip mirrors nfet_01v8 2 $x0 {ibout ibout 10 vss ibout 10 kb}]
 set x [strip mirrors nfet_01v8 2 $x {db db 10 vss db 10 kq}]
 set x [strip mirrors nfet_01v8 2 $x {dq dq 10 vss dq 10 mq}]
 set x [strip mirrors nfet_01v8 1 $x {ntau ncas 1 ncas}]
+set x [strip mirrors nfet_01v8 4 $x {vss ntau 1 nbc ntau 1 vss}]
+set x [strip mirrors nfet_01v8 1 $x {nbc ncas 1 pcas}]
 set x [strip mirrors nfet_01v8 1 $x {kb ncas 1 xb}]
 set x [strip mirrors nfet_01v8 1 $x {kq ncas 1 xq}]
 set x [strip mirrors nfet_01v8 1 $x {mq ncas 1 vt}]
@@ -504,29 +510,32 @@ set nmos_top $y
 
 # Tau reference, its copies and the state charge current
 set y [expr {$y + 1.5}]
-set y [row reference $x0 $y 4 {ibtau ptau} {ncas tc ptau vh ibtau vdd}]
+set y [row reference $x0 $y 4 {ibtau pcas} {ncas tc ibtau vh pcas vdd}]
 set pmos_bottom [expr {[row_bottom reference] - 0.6}]
-set x [strip reference pfet_01v8 1 $x0 {ncas ibtau 2 tc}]
-set x [strip reference pfet_01v8 4 $x {tc ptau 20 vdd ptau 20 vh}]
-set x [strip reference pfet_01v8 4 $x {ptau ptau 20 vdd}]
-set x [strip reference pfet_01v8 1 $x {ptau ibtau 1 ibtau}]
+set x [strip reference pfet_01v8 4 $x0 {ncas pcas 0.5 tc}]
+set x [strip reference pfet_01v8 4 $x {tc ibtau 20 vdd ibtau 20 vh}]
+set x [strip reference pfet_01v8 4 $x {ibtau ibtau 20 vdd}]
 
 # Followers, interdigitated translinear pairs and the vt diode
-set y [row pairs $x0 $y 7 {xa vh vlog ibtau xb xq vt} {da la sa xa db lb sb xb dq lq sq xq vt vdd}]
-set x [strip pairs pfet_01v8 1 $x0 {da ibtau 1 la}]
+set y [row pairs $x0 $y 7 {xa vh vlog pcas xb xq vt} {da la sa xa db lb sb xb dq lq sq xq vt vdd}]
+set x [strip pairs pfet_01v8 4 $x0 {da pcas 0.5 la}]
 set x [strip pairs pfet_01v8 7 $x [interdigitated la vlog xa vh sa 1.4 5]]
 set x [strip pairs pfet_01v8 1 $x {sa xa 1 vdd}]
-set x [strip pairs pfet_01v8 1 $x {db ibtau 1 lb}]
+set x [strip pairs pfet_01v8 4 $x {db pcas 0.5 lb}]
 set x [strip pairs pfet_01v8 5 $x [interdigitated lb vlog xb vh sb 0.5 5]]
 set x [strip pairs pfet_01v8 4 $x {sb xb 1 vdd}]
-set x [strip pairs pfet_01v8 1 $x {dq ibtau 1 lq}]
+set x [strip pairs pfet_01v8 4 $x {dq pcas 0.5 lq}]
 set x [strip pairs pfet_01v8 5 $x [interdigitated lq vlog xq vh sq 0.5 5]]
 set x [strip pairs pfet_01v8 4 $x {sq xq 1 vdd}]
 set x [strip pairs pfet_01v8 6.4 $x {vt vt 6.4 vdd vt 6.4 vt}]
+
+# Cascode bias diode, four long devices on one diffusion
+set y [row bias $x0 $y 1 {pcas} {pcas vdd} {pb1 pb2 pb3}]
+set x [strip bias pfet_01v8 1 $x0 {pcas pcas 20 pb1 pcas 20 pb2 pcas 20 pb3 pcas 20 vdd}]
 set pmos_top $y
 
 check_column
-set right_edge [right_trunks $column {vdd vh xa xb xq ptau vt vlog ibtau}]
+set right_edge [right_trunks $column {vdd vh xa xb xq pcas vt vlog ibtau}]
 
 foreach row [array names rows] {
     wire_row $row
@@ -534,8 +543,8 @@ foreach row [array names rows] {
 
 # Capacitors
 mim 25 25 10.5 [expr {[track_y reference vh last] - 0.9}] reference vdd vh last last
-mim 8 8 40.5 [expr {[track_y reference vdd] - 8.0}] reference vdd ptau last last
-mim 8 8 53.5 [expr {[track_y reference vdd] - 8.0}] reference vdd ibtau last last
+mim 8 8 40.5 [expr {[track_y reference vdd] - 8.0}] reference vdd ibtau last last
+mim 8 8 53.5 [expr {[track_y reference vdd] - 8.0}] reference vdd pcas last last
 mim 5 5 45.0 [expr {[track_y pairs vdd last] - 4.7}] pairs vdd xb last last
 mim 5 5 55.5 [expr {[track_y pairs vdd last] - 4.7}] pairs vdd xq last last
 mim 5 5 87.5 9.5 sinks vdd xa last last
