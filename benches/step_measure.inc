@@ -11,7 +11,7 @@ Robserve obs 0 1meg
 Cobserve obs 0 100p
 
 .control
-save v(req_a) v(spike) v(reset_a) v(rstn_a) v(obs)
+save v(req_a) v(spike) v(reset_a) v(rstn_a) v(obs) v(xcore.xhighpass.vh) v(vdd)
 tran 2u $&tstop
 
 * Check that the controller came up
@@ -20,6 +20,19 @@ let held = (time gt 0.2 * trst) * (time lt trst - 0.1m)
 let reset_held = vecmin(v(reset_a) + 10 * (1 - held))
 if reset_held < 0.9
   echo "error: reset is not held while rst_n is low, so the controller did not load"
+  quit 1
+end
+
+* Check that the highpass state started settled
+* The steady window follows only 2 ms of reset, so a state that the operating
+* point left off its steady level would read as a contrast step.
+let state = v(xcore.xhighpass.vh) - v(vdd)
+let at_release = mean(state * (time ge trst) * (time lt trst + 0.1m)) / mean((time ge trst) * (time lt trst + 0.1m))
+let at_step = mean(state * (time ge tstep - 0.1m) * (time lt tstep)) / mean((time ge tstep - 0.1m) * (time lt tstep))
+let state_drift_mv = 1e3 * abs(at_step - at_release)
+echo "state_drift_mv = $&state_drift_mv"
+if state_drift_mv > 1
+  echo "error: the highpass state drifted by $&state_drift_mv mV in steady light"
   quit 1
 end
 

@@ -212,18 +212,16 @@ Review of the changes
      - Each tau cell adds uncascoded domain crossings; their drain conductance and the
        capacitance mirrored onto the state nodes turn supply edges into state error.
      - serious
-     - Open for the low-pass pair and the neuron. The highpass's nine crossings have
-       1/1 cascodes, and a 20 mV rise of VDD moves its output by at most 0.0012% over
-       the corners, against 0.067% before.
-     - ``ripple_1k``, ``ripple_100k``, ``hp_supply_shift``.
+     - Fixed, see case 29: every crossing of the highpass, the low-pass pair and the
+       neuron's membrane cell is cascoded.
+     - ``ripple_1k``, ``ripple_100k``, ``hp_supply_shift``, ``lp_supply_shift``.
    * - 22
      - At a 10 MHz clock the reset lasts about 2 us, too short to bring the membrane back
        from the threshold, so a step gives a burst of spikes. Each spike is still reported
        once.
      - serious
-     - Open. A stronger reset hold, or a refractory time that does not scale with the
-       clock, is the next step.
-     - ``events_per_spike_10mhz`` counts requests per spike at 10 MHz.
+     - Fixed, see case 27: the neuron holds itself for a refractory time of its own.
+     - ``events_per_spike_10mhz``, ``late_spikes_10mhz``, ``clock_independence``.
    * - 23
      - ``vlog`` carries both translinear input devices of the highpass, more than the
        single device the photoreceptor's loop bench loaded it with.
@@ -249,3 +247,141 @@ Review of the changes
      - 5 fF on ``spike`` in the controller harness; ``reset`` was already driven through
        1 kohm with 5 ns edges.
      - every channel bench.
+
+Review of the first cut
+-----------------------
+
+The channel that landed first was reviewed by simulating it with the project's own
+benches at the three corners and at ff, 1.62 V, 70 C, with the kit's mismatch at tt and
+at the fast corner, and by reading its netlists. Each case below was fixed and the run
+that showed the fault was made again on the new design; that run is named in the last
+column with its result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - At ff, 1.98 V, 70 C junction leakage on ``vs`` and the diffuser chain, fed
+       through the 1 nS vertical diffuser, held ``vs`` 1.22 mV below ``vc``. I_S exceeded
+       I_C by 3.35% in every pixel, and with mismatch samples 2, 5, 6, 8, 9, 12 and 16
+       fired 29 to 36 times in 10 ms of steady light.
+     - fatal
+     - The vertical diffuser passes the whole 150 pA diffuser bias (about 6 nS), C_s
+       is 5.4 pF so that tau_s stays near 0.9 ms, and the chain shares its
+       diffusions. Mean offset at fast -0.67% of I_C (schematic), @@OFFSET_EXT@@.
+     - ``signoff sim signoff/ovaret.toml step30 --corner fast`` with 16 samples, rerun:
+       @@STEP30_FAST@@. Rows ``steady_spikes_mismatch`` at every corner and
+       ``core_mean_offset``.
+   * - 27
+     - The neuron alone with the controller at 10 MHz fired 25 times during a 100 pA
+       input and went on firing after it; at 100 kHz it fired twice. When ``reset``
+       fell, the comparator's first stage still held the hysteresis device on.
+     - serious
+     - A hold latch, set by ``reset`` and cleared by a refractory timer of the neuron's
+       own (about 0.33 ms), pulls the first stage to VDD, clears the comparator, stops
+       the membrane filter and ties the membrane to a stiff reset level. Rerun: 2 spikes
+       and none late at both clocks, at tt, slow and fast.
+     - ``neuron_clock`` rows at every corner; ``late_spikes_10mhz`` and
+       ``clock_independence`` (the channel at 10 MHz, tt).
+   * - 28
+     - A 30% step's membrane view peaked only 0.1% above its value at the first spike
+       in sample 8 at slow (3.8% at tt). The effective threshold spread from 49 pA
+       (fast) to 70 pA (slow).
+     - serious
+     - A contrast gain of 2 in the highpass (a third translinear stage squares the
+       normalised current), cascoded crossings in the neuron's membrane cell (effective
+       threshold 0.74 I_thr within 3% over the corners) and a threshold current of
+       120 pA. Rerun of the 16 samples at every corner: @@PEAK_RATIO@@.
+     - ``step30_margin``, ``step30_margin_mismatch``, ``step20_margin``.
+   * - 29
+     - A 20 mV rise of VDD moved I_C by 0.35% at DC. The low-pass pair alone gave
+       0.26 to 0.31% over the corners and the highpass 0.055 to 0.067%. The dominant
+       crossings were the low-pass pair's follower sink and pull-down, then its tau
+       copies (plain decks at tt, recorded in the design notes).
+     - serious
+     - Cascodes on every crossing of the highpass, the low-pass pair and the neuron's
+       membrane cell, with the mirrors' diode sides cascoded too. The low-pass pair
+       now moves 0.010 to 0.017% and the highpass at most 0.032%.
+       @@RIPPLE@@
+     - ``lp_supply_shift``, ``hp_supply_shift``, ``ripple_1k``, ``ripple_100k`` and
+       their stretch rows.
+   * - 30
+     - ``adaptation`` took its peaks with the resting output included, ``core_dc``
+       divided by a fixed 1 nA while I_C ranged from 0.92 to 1.06 nA, and
+       ``center_ac`` left the neighbour ports open.
+     - serious
+     - ``adaptation`` takes each peak above its own level before the step, ``core_dc``
+       divides by the centre current read through a bench copy of the output device
+       and prints it, and ``center_ac`` has its neighbour pixels.
+     - the rows themselves.
+   * - 31
+     - The specification names a common-source amplifier with a pMOS feedback
+       transistor sourced from VDD. With one inverting stage that loop is positive
+       (``pd`` up, amplifier output down, more current from VDD into ``pd``).
+     - minor
+     - None needed in the circuit. The feedback device is an nMOS follower, and the
+       pMOS sourced from VDD is the W/L 10 output diode (12/1.2 um) that carries the
+       photocurrent and sets ``vlog``. At ss, 1.62 V, 0 C and 10 nA the stack reads
+       ``pd`` 0.38 V, ``vlog`` 0.79 V and the amplifier output 1.08 V, so the diode has
+       0.83 V, the follower stack 0.40 V and the amplifier load 0.54 V. A pMOS feedback
+       device from VDD would need a second inverting stage and a second pole inside a
+       loop that already needs 0.8 pF of compensation at 100 pA.
+     - ``pr_stability``, ``pr_bandwidth``; the datasheet.
+
+Review of the changes after the first cut
+-----------------------------------------
+
+The changes above were described as an amendment to the plan and reviewed from the
+specification, the plan and that amendment alone, by reading, arithmetic and small
+device decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The pMOS cascode bias was a diode stacked under the tau reference. At ss, 1.62 V,
+       0 C the bench's sink node sat near VSS (0.05 V in ``core_dc``); a real nMOS sink
+       would starve and the tau currents would collapse.
+     - fatal
+     - A separate long pMOS diode (four 1/20 in series) at about 1 nA from two nMOS
+       copies biases the cascodes, which are W/L 8. The reference port now sits at
+       0.61 V at slow.
+     - ``bias_sink_headroom`` and ``bias_source_headroom`` (``core_dc``, every corner).
+   * - 33
+     - A second loop device on ``vlog`` could push its load past 200 fF and the
+       photoreceptor below 2 kHz at 100 pA.
+     - serious
+     - The three pairs keep the first cut's gate area on ``vlog`` (25/0.5 and 35/1.4).
+       ``pr_loop`` reads @@PR_BW@@ at 100 pA.
+     - ``pr_bandwidth``; ``adaptation``.
+   * - 34
+     - The neuron's refractory timer, sized for a full-rail swing, might end before
+       the controller's reset at 100 kHz.
+     - minor
+     - None needed: the timer was measured, not computed (about 0.33 ms at tt), and the
+       spike counts at 10 MHz and 100 kHz agree at every corner.
+     - ``neuron_clock`` rows.
+   * - 35
+     - With ``rst_n`` low for 2 ms, a state left off its steady level by a failed
+       operating point would read as a contrast step.
+     - minor
+     - The step benches fail when the highpass state moves more than 1 mV between the
+       release of ``rst_n`` and the step.
+     - ``step20``, ``step30`` (``state_drift_mv``).
+   * - 36
+     - The squaring stage's follower is a loop of its own.
+     - minor
+     - Already covered.
+     - ``hp_square_stability``.

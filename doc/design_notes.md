@@ -333,5 +333,74 @@ strip of 81 um, which sets the low-pass pair's width, and the mirror and sink ro
 carry no capacitor because no VDD plate may cover an `iopl` track.
 
 The diffusions `dl` and `dr` are contacted, because `XCdl` and `XCdr` connect to them.
-The schematic gives `XMdl1`, `XMdl2`, `XMdr1` and `XMdr2` 0.125 um2 and 0.25 um there,
-for an uncontacted diffusion, while the drawn contacted diffusion is 0.29 um long.
+The schematic first gave them the area of an uncontacted diffusion; it now gives each of
+the two devices half of a contacted one (0.145 um2 and 1.29 um).
+
+## Surround pulled below the centre by junction leakage
+
+At ff, 1.98 V, 70 C the first cut's `vs` sat 1.22 mV below `vc` and the core's mean
+offset was -3.35% (`signoff sim signoff/ovaret.toml core_dc --corner fast --samples 0`).
+Nine n+ diffusions on `vs` and the diffuser chain leak about 0.13 pA each at that corner
+(a single W=1 diffusion at 1 V in a plain deck), and the 1 nS vertical diffuser turns
+the sum into the offset. Two steps that did not work came first. Raising the diffuser
+bias current to 400 pA without raising the replica's current starved the replica diode
+(its bench sink took less than the diffuser bias brought in), so the diffuser gate went
+to VDD. Making the vertical diffuser four times stronger without more C_s cut tau_s to
+0.25 ms, and a 20% step at tt gave no spike at all.
+
+The vertical diffuser now passes the whole diffuser bias, 150 pA through a W/L 2 device
+matched to its bias diode, which is about 6 nS. C_s is 5.4 pF (three 27 x 27 um MIMs and
+the output gate), so tau_s stays near 0.9 ms. The chain shares its diffusions. The mean
+offset at fast is -0.67% of the measured centre current (schematic), and the same run
+at tt and slow reads -0.14%. The extra C_s loads `vc` through the diffuser: the 20% step's
+membrane view at tt fell by 12% in the first version of this change.
+
+## Low-pass pair against a 20 mV supply rise
+
+A 20 mV rise of VDD moved the low-pass pair's centre current by 0.28% at tt, 0.31% at
+slow and 0.26% at fast (`lp_supply`, run on the first cut's netlist). Cascodes were
+added crossing by crossing in a plain deck at tt: the input device `Mlc` alone took it
+to 0.26%, the follower sink `Mkc` and the pull-down `Mmc` to 0.08%, and the tau copies
+`Mtc` and `Mqc` to 0.013%. The output current `iopl` moved by under 0.001% throughout,
+because the surround follows the centre at DC. `lp_supply` now reads 0.010 to 0.017%
+over the corners.
+
+## Cascodes that moved the centre current
+
+With cascodes only on the output sides of the low-pass pair's mirrors, the centre
+current fell from 0.97 to 0.78 nA, because each mirror's two halves then ran at
+different drain voltages. Cascoding the diode sides as well (`Mdk`, `Mtq`) and the
+charging copy (`Mpk`) brought it back to 0.85 nA. The remaining loss is the input
+device `Mlc`, whose drain now sits about 0.2 V below its source while its partner
+`Mhc` has about 0.6 V. A cascode on `Mhc` to match them cut the follower's phase margin
+to 28 degrees at tt and 19 degrees at fast, so it was left out.
+
+## Neighbour spread after the contrast gain of 2
+
+On the extracted core the offset sigma read 3.18% at tt, 3.67% at slow and 2.65% at
+fast over 16 samples (2.46% at slow on the schematic), against the limit of 3%. Read
+sample by sample, the offset followed `vs - vc`, and `vs - vc` followed the pixel's
+own centre current: the squaring doubles the spread of the highpass output between
+pixels (about 17% in current), and the horizontal diffusers pull each surround towards
+its neighbours'. The vertical diffuser and its bias diode are now W/L 2 (4/2 um), which
+sets the diffuser gate about 60 mV lower for the same current, so the 1/20 horizontal
+diffusers pass a quarter of their former weight. The sigma on the schematic is now
+1.33% at tt, 1.40% at slow and 1.18% at fast.
+
+## Cascode bias below VSS
+
+The highpass biased its pMOS cascodes from a diode stacked under the tau reference. At
+ss, 1.62 V, 0 C that put the reference port, which the bench sinks, at 0.05 V (an ideal
+bench source hides it; a real nMOS sink would starve). The cascode gates now come from a
+separate long diode (`XMpb1` to `XMpb4`) carrying about 1 nA from two nMOS copies, and
+the port sits at 0.61 V at slow. A first version used W/L 40 and W/L 80 cascodes: at
+70 C their drain junctions, in the VDD well, leaked into the nMOS mirror diodes, and the
+highpass output fell from 0.86 to 0.58 nA at fast. The cascodes are W/L 8 now, and the
+output reads 0.70 to 0.78 nA over the corners and light levels (`hp_supply`).
+
+## Diffuser bias close to VDD
+
+The diffuser gate sits an nMOS Vgs, with body effect, above the replica of `vc`, so at
+ff, 1.98 V, 70 C the node that the bench feeds sits only 0.10 to 0.13 V below VDD. The
+wider diffusers above lowered it a little. `core_dc` now prints the least headroom of
+the sourced and sunk bias ports.
