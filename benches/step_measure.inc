@@ -56,12 +56,24 @@ echo "latency_ms = $&latency_ms"
 
 * Peak of the membrane view over its value at the first spike
 * The neuron trips where its membrane crosses the threshold, so the membrane
-* view at the first request's spike is the threshold in the same units.
+* view at the neuron's first spike edge is the threshold in the same units.
+* The request follows two or three controller clocks later, while the view
+* still rises, so the spike edge is taken and not the request.
+let spike_hi = v(spike) gt 0.9
+let spike_rise = spike_hi[1,n-1] gt spike_hi[0,n-2]
+let fired = spike_rise * (t gt tstep) * (t le first)
+if vecmax(fired) = 0
+  echo "error: no spike edge before the first request"
+  quit 1
+end
+let spiked = vecmin(t + 1 * (1 - fired))
 let window = (time gt tstep) * (time lt tstep + 4m)
 let membrane_peak_pa = 1e6 * vecmax(v(obs) * window)
-let before = time lt first
+let before = time le spiked
 let at_spike = 1e6 * vecmax(v(obs) * before * (time gt tstep))
 let peak_ratio = membrane_peak_pa / at_spike
+let spike_to_request_us = (first - spiked) * 1e6
 echo "membrane_peak_pa = $&membrane_peak_pa"
+echo "spike_to_request_us = $&spike_to_request_us"
 echo "peak_ratio = $&peak_ratio"
 .endc
