@@ -1,5 +1,5 @@
 Ovaret 20% step through the handshake
-.param iph=1n contrast=0.2 tstep=12m tstop=17m
+.param iph=1n contrast=0.2 tstep=12m tstop=14m
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .include spice/core.spice

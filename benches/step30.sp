@@ -1,5 +1,5 @@
 Ovaret 30% step through the handshake
-.param iph=1n contrast=0.3 tstep=12m tstop=17m
+.param iph=1n contrast=0.3 tstep=12m tstop=14m
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .include spice/core.spice

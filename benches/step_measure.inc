@@ -45,6 +45,9 @@ let steady_spikes = mean(steady) * (n - 1)
 echo "steady_spikes = $&steady_spikes"
 
 * First request after the step
+* The run stops 2 ms after the step, where the band-pass response has long
+* peaked; a first spike later than that fails the bench rather than pass
+* unseen, which holds the 5 ms row more tightly than it asks.
 let after = req_rise * (t gt tstep)
 if vecmax(after) = 0
   echo "error: no request after the step by $&tstop s"
@@ -67,7 +70,7 @@ if vecmax(fired) = 0
   quit 1
 end
 let spiked = vecmin(t + 1 * (1 - fired))
-let window = (time gt tstep) * (time lt tstep + 4m)
+let window = (time gt tstep) * (time le tstop)
 let membrane_peak_pa = 1e6 * vecmax(v(obs) * window)
 let before = time le spiked
 let at_spike = 1e6 * vecmax(v(obs) * before * (time gt tstep))

@@ -128,8 +128,8 @@ power figure counts them all.
 | `ibtau` | highpass | 50 pA | sunk |
 | `ibout` | highpass | 200 pA | sourced |
 | `ibtau` | lowpass_pair | 380 pA | sunk |
-| `ibsur` | lowpass_pair | 350 pA | sunk |
-| `ibdiff` | lowpass_pair | 100 pA | sourced |
+| `ibsur` | lowpass_pair | 330 pA | sunk |
+| `ibdiff` | lowpass_pair | 150 pA | sourced |
 | `ibias` | rectifier | 200 pA | sunk |
 | `ibtau` | neuron | 100 pA | sunk |
 | `ibthr` | neuron | 90 pA | sourced |

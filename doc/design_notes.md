@@ -318,15 +318,20 @@ The state nodes leave the sink rows over the substrate only as short pieces of t
 highpass sink row). Each is covered by metal 3 tied to the `vdd` trunk or by the bottom
 plate of a VDD capacitor.
 
+After the highpass's cascode bias and the third surround capacitor were added, the
+leaves were drawn again in the same style (the long `pcas` diode is one strip of
+shared diffusions on a row of its own).
+
 | cell | area | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|
-| `highpass` | 6,650 um2 | 0, 0 | match, 43 devices |
-| `lowpass_pair` | 13,389 um2 | 0, 0 | match |
-| `core` | 20,405 um2 (104.4 x 195.5 um) | 0, 0 | match (scratch configuration) |
+| `highpass` | 7,533 um2 (102.0 x 73.9 um) | 0, 0 | match, 49 devices |
+| `lowpass_pair` | 13,389 um2 | 0, 0 | match, 49 devices |
+| `core` | 21,308 um2 (104.4 x 204.1 um) | 0, 0 | match (a scratch configuration that lists `core` alone) |
 
 The extracted `iopl` coupling to VDD-domain nets is 0.42 fF (`nc` 0.21, `vdd` 0.15,
 `ibtau` 0.06 fF), from `signoff sim signoff/core.toml iopl_coupling --corner tt`. The
-centre peak of the extracted core is 316 to 335 Hz over the three corners.
+centre peak of the extracted core alone (`core_ac`) is 335 Hz at tt and slow and 299 Hz
+at fast, from `signoff run signoff/core.toml`.
 
 The core is still about five times the planned 60 x 70 um. The diffuser chain is one
 strip of 81 um, which sets the low-pass pair's width, and the mirror and sink rows
