@@ -8,8 +8,9 @@ in a leaky integrate-and-fire neuron. Each spike leaves the channel as a four-ph
 request and acknowledge handshake.
 
 Its main figure is supply immunity. Every state capacitor returns to the source rail of
-its own tau cell, and the photoreceptor output is referenced to VDD, so 20 mV of supply
-ripple reaches the filters only as common mode.
+its own tau cell, the photoreceptor output is referenced to VDD, and every device whose
+drain crosses from one rail's domain to the other is cascoded, so 20 mV of supply ripple
+reaches the filters only as common mode.
 
 ```
             VDD-referenced log domain (pMOS, caps to VDD)                    VSS-referenced current domain
@@ -17,7 +18,7 @@ ripple reaches the filters only as common mode.
  (bench) --->| photoreceptor|----->| highpass  |---->| lowpass_pair     |----->| rectifier |------>| neuron  |------>| aer       |---> arbiter
    pd        | nMOS CS amp, |      | T_C,      |     | E_C centre vc,   |      | full-wave |       | LIF,    |<------| handshake |<--- ack
              | nMOS feedback|      | I_b (Iph /|     | surround vs via  |      | current   |       | reset   | reset | (SV, clk) |
-             | pMOS out 4/4 |      | LPF)^2    |     | nMOS diffusers,  |      |           |       |         |       +-----------+
+             | pMOS 12/1.2  |      | LPF)^2    |     | nMOS diffusers,  |      |           |       |         |       +-----------+
              +--------------+      +-----------+     | I_C - I_S        |      +-----------+       +---------+
                                                      +------------------+
                                    \____________ core ____________/
@@ -130,6 +131,6 @@ power figure counts them all.
 | `ibtau` | lowpass_pair | 380 pA | sunk |
 | `ibsur` | lowpass_pair | 330 pA | sunk |
 | `ibdiff` | lowpass_pair | 150 pA | sourced |
-| `ibias` | rectifier | 200 pA | sunk |
+| `ibias` | rectifier | 2 nA | sunk |
 | `ibtau` | neuron | 100 pA | sunk |
 | `ibthr` | neuron | 90 pA | sourced |
