@@ -297,7 +297,9 @@ column with its result.
      - A contrast gain of 2 in the highpass (a third translinear stage squares the
        normalised current), cascoded crossings in the neuron's membrane cell (effective
        threshold 0.74 I_thr within 3% over the corners) and a threshold current of
-       120 pA. Rerun of the 16 samples at every corner: @@PEAK_RATIO@@.
+       90 pA. The step benches now take the membrane view at the neuron's spike edge,
+       not at the request that follows two or three clocks later. Rerun of the 16
+       samples at every corner: @@PEAK_RATIO@@.
      - ``step30_margin``, ``step30_margin_mismatch``, ``step20_margin``.
    * - 29
      - A 20 mV rise of VDD moved I_C by 0.35% at DC. The low-pass pair alone gave
@@ -364,7 +366,8 @@ device decks.
        photoreceptor below 2 kHz at 100 pA.
      - serious
      - The three pairs keep the first cut's gate area on ``vlog`` (25/0.5 and 35/1.4).
-       ``pr_loop`` reads @@PR_BW@@ at 100 pA.
+       ``pr_loop`` reads 2.44 kHz at tt, 2.72 kHz at slow and 2.44 kHz at fast at 100 pA
+       (``signoff sim`` of ``pr_loop`` at the three corners).
      - ``pr_bandwidth``; ``adaptation``.
    * - 34
      - The neuron's refractory timer, sized for a full-rail swing, might end before

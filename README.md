@@ -26,36 +26,44 @@ reaches the filters only as common mode.
 
 ## Results
 
-Every figure below is from the transistor schematic, simulated in ngspice with the kit's
-models. Mismatch figures use the kit's `tt_mm` section with seeds 1 to 16. Nothing has
-been extracted yet, so the rows that the specification sets on the extracted core
-(centre peak, ripple and offset) are shown on the schematic and stay open in
-`signoff/pending` until the core is drawn. The sign-off report
+The filter core (`highpass` and `lowpass_pair`) is drawn in Magic, and every row below
+that involves it is simulated on its extracted netlist (capacitance only), with the
+photoreceptor, rectifier and neuron as schematics with junction areas and estimated
+wire loads. Mismatch figures use the kit's `tt_mm` section with seeds 1 to 16. The
+corners are tt (1.8 V, 25 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C). Every
+figure comes from the sign-off run of CI on a clean clone (`signoff run
+signoff/ovaret.toml` and `signoff run signoff/core.toml`, on commit {{COMMIT}}); its report
 (`build/signoff/ovaret/report.json`) holds every figure of every run.
 
-| figure | limit | tt, schematic | worst corner, schematic |
+{{TABLE}}
+
+The stretch rows (ripple at 0.25 of a 1% contrast, power at 75 nW) gate nothing; the
+table shows where they are met. The real-number model, the logic's bench, reset test and
+flow, and the planted faults in the model and the logic are not built yet;
+`signoff/pending` lists each of them.
+
+### Drawn core
+
+`layout/core.tcl` draws both leaves from the kit's device generators with explicit
+wires and stacks them as `core`. The centre and surround output devices and the
+subtracting mirror are two-dimensional common-centroid arrays with dummies, the
+translinear pairs are interdigitated, the diffusers form one strip of shared
+diffusions, and every MIM has its metal 3 plate on its own rail and sits over devices
+of that rail's domain.
+
+| cell | area | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|
-| first spike after a 20% step at 1 nA | at most 2 ms | 0.53 ms | (typical only) |
-| spikes in 10 ms of steady light at 1 nA | 0 | 0 | 0 |
-| first spike after a 30% step | at most 5 ms | 0.45 ms | 0.46 ms (slow) |
-| first spike after a 30% step, 16 mismatch samples | at most 5 ms | 0.35 to 0.57 ms | |
-| centre band-pass peak | 180 to 420 Hz | 355 Hz | 316 Hz (fast) |
-| rectified step peak, largest over smallest, 100 pA to 10 nA | at most 2 | 1.44 | 1.73 (fast) |
-| ripple at 1 kHz over 1% contrast | at most 1 (stretch 0.25) | 0.60 | 0.67 (fast) |
-| ripple at 100 kHz over 1% contrast | at most 1 (stretch 0.25) | 0.15 | 0.56 (fast) |
-| centre-minus-surround offset sigma, 16 samples | at most 3% | 1.91% | |
-| quiescent power | at most 150 nW (stretch 75) | 34.4 nW | (typical only) |
-| photoreceptor phase margin, 100 pA to 10 nA | at least 45 deg | 57.9 deg | 57.2 deg (slow) |
-| photoreceptor bandwidth at 100 pA | at least 2 kHz (plan) | 2.35 kHz | |
+| `highpass` | 7,533 um2 | 0, 0 | match |
+| `lowpass_pair` | 13,389 um2 | 0, 0 | match |
+| `core` | 21,308 um2 (104.4 x 204.1 um) | 0, 0 (once, outside CI) | match (once, outside CI) |
 
-The tt and corner figures come from one `signoff run signoff/ovaret.toml` on a clean
-clone (the CI command). The corners are tt (1.8 V, 25 C), slow (ss, 1.62 V, 0 C) and fast
-(ff, 1.98 V, 70 C). The stretch limits of the ripple rows are met at tt only for 100 kHz
-and are printed as unmet elsewhere; they gate nothing.
+CI judges DRC and LVS on the two leaves, which `signoff/core.toml` lists; the stacked
+`core` was checked once with a configuration that lists it alone. The core is about
+five times the 60 x 70 um that the plan estimated; the diffuser strip
+(81 um) and the metal 2 track rows set its size. The capacitance from `iopl` to
+VDD-domain nets is 0.42 fF in the extracted low-pass pair (row `iopl_coupling`).
 
-The model's agreement, the logic's bench, reset test and flow, the drawn core and the
-planted faults are not built yet. `signoff/pending` lists each with its reason, together
-with the review cases that are still open.
+![Drawn core](doc/core_layout.png)
 
 ## Running it
 
@@ -75,21 +83,23 @@ bash .ci/run
 
 `make typ` runs the whole channel at tt for 95 ms, with contrast steps and a chirp into
 the photodiode and spikes out through the handshake, prints a table of the events and
-writes `doc/typ_waves.png`. It takes about 11 minutes on one core. On this design it
-printed:
+writes `doc/typ_waves.png`. All five blocks are schematics here. It took 30 minutes on
+one core while other simulations shared the machine. On this design it printed:
 
 | interval | events | first event after the step |
 |---|---|---|
 | steady light, 5 to 15 ms | 0 | |
-| +30% step at 15 ms | 2 | 0.44 ms |
-| -23% step at 25 ms | 3 | 0.56 ms |
-| -30% step at 35 ms | 3 | 0.56 ms |
-| +43% step at 45 ms | 3 | 0.40 ms |
-| 20% chirp, 20 Hz to 1 kHz, 55 to 95 ms | 83 | |
+| +30% step at 15 ms | 2 | 0.42 ms |
+| -23% step at 25 ms | 2 | 0.61 ms |
+| -30% step at 35 ms | 3 | 0.60 ms |
+| +43% step at 45 ms | 3 | 0.37 ms |
+| 20% chirp, 20 Hz to 1 kHz, 55 to 95 ms | 67 | |
 
-![Channel waveforms at typical](doc/typ_waves.png) `.ci/run` installs what it needs, builds the controller,
-runs the project's own tests, runs `signoff run` on `signoff/ovaret.toml` and prints the
-pending list.
+![Channel waveforms at typical](doc/typ_waves.png)
+
+`.ci/run` installs what it needs, builds the controller and the core's GDS, runs the
+project's own tests, runs `signoff run` on `signoff/core.toml` and `signoff/ovaret.toml`
+and prints the pending list.
 
 | target | what it does |
 |---|---|

@@ -409,3 +409,37 @@ The diffuser gate sits an nMOS Vgs, with body effect, above the replica of `vc`,
 ff, 1.98 V, 70 C the node that the bench feeds sits only 0.10 to 0.13 V below VDD. The
 wider diffusers above lowered it a little. `core_dc` now prints the least headroom of
 the sourced and sunk bias ports.
+
+## Detection margin read at the request
+
+With the final front end the 20% step at tt read a peak ratio of 1.09, against the 1.25
+that the channel should keep (`step20`, schematic, threshold current 120 pA). The bench
+took the membrane view at the first request, which the controller raises two or three
+100 kHz clocks (20 to 30 us) after the neuron's spike, while the view is still rising.
+Taken at the neuron's own spike edge the same run gives 1.19 on the extracted core.
+With the threshold current at 100 pA it read 1.25 and at 90 pA 1.29 (`signoff sim
+signoff/ovaret.toml step20 --corner tt --at ithr=...`), so the bench now sets 90 pA, an
+effective threshold of 67 pA at tt.
+
+## Crossings of the ranges
+
+Each block's shortest bench was run once, outside CI, at the crossings that the ranges
+allow beyond the sign-off corners (`tclsh scripts/crossings.tcl`, which writes
+`build/crossings`): slow and cold is the slow corner itself, fast and hot at low supply
+is ff, 1.62 V, 70 C, and the passives against the transistors are ff with high
+capacitors and resistors and ss with low ones (the corner's deck rerun with the other
+passive models). The drawn leaves ran from their extracted layouts. Every block kept
+working and every row that these benches feed was met, so no crossing needed a row of
+its own.
+
+| bench | slow, 1.62 V, 0 C | ff, 1.62 V, 70 C | ff, high caps | ss, low caps |
+|---|---|---|---|---|
+| `pr_loop` phase margin, worst of 100 pA to 10 nA | 57.2 deg | 58.6 deg | 58.3 deg | 57.8 deg |
+| `pr_loop` bandwidth at 100 pA | 2.72 kHz | 2.44 kHz | 2.54 kHz | 2.61 kHz |
+| `center_ac` centre peak | 335 Hz | 299 Hz | 266 Hz | 376 Hz |
+| `core_dc` mean offset | -0.15% | -0.82% | -0.84% | -0.15% |
+| `core_dc` bias headroom, sunk and sourced | 0.61, 0.24 V | 0.77, 0.18 V | 1.14, 0.12 V | 0.61, 0.24 V |
+| `rect_loop` phase margin, worst | 54.1 deg | 73.2 deg | 74.8 deg | 54.0 deg |
+| `neuron_clock` spikes at 10 MHz and 100 kHz, late spikes | 2 and 2, 0 | 2 and 2, 0 | 1 and 1, 0 | 2 and 2, 0 |
+| `hp_loop_state`, `hp_loop_out`, `hp_loop_square`, worst | 82.5 deg | 80.2 deg | 81.5 deg | 81.5 deg |
+| `lp_loop` phase margin | 71.7 deg | 66.1 deg | 68.1 deg | 70.0 deg |
