@@ -7,8 +7,6 @@
 # OWN_NETS of its own domain, and prints FIGURE in fF. MIM capacitors count
 # by their drawn area and perimeter.
 
-source [file join [file dirname [info script]] deck.tcl]
-
 namespace eval crosscap {
     variable mim_area_ff 2.0
     variable mim_perimeter_ff 0.19
@@ -28,6 +26,19 @@ proc crosscap::number {text} {
     error "'$text' is not a number"
 }
 
+# Join SPICE continuation lines
+proc crosscap::logical_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # Sum the capacitance from one net to the other domain
 # Returns the total in F and a dictionary of the parts by far net.
 proc crosscap::measure {netlist cell net own} {
@@ -37,7 +48,7 @@ proc crosscap::measure {netlist cell net own} {
     set seen_cell 0
     set seen_net 0
     set parts {}
-    foreach line [deck::logical_lines $netlist] {
+    foreach line [logical_lines $netlist] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
@@ -118,7 +129,12 @@ proc crosscap::main {argv} {
         error "SIGNOFF_NETLIST is not set"
     }
     set path $::env(SIGNOFF_NETLIST)
-    set netlist [deck::slurp $path]
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set netlist [read $channel]
+    close $channel
 
     puts stderr "reading the capacitance of $net in $cell from $path"
     lassign [measure $netlist $cell $net [split $own ,]] total parts

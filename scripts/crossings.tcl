@@ -9,7 +9,6 @@
 # slow and cold crossing. Results go to build/crossings and a table to stdout.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts deck.tcl]
 set out [file join $root build crossings]
 set config signoff/ovaret.toml
 set benches {pr_loop center_ac core_dc rect_loop neuron_clock hp_loop_state hp_loop_out hp_loop_square lp_loop}
@@ -30,7 +29,26 @@ proc fail {message} {
     exit 1
 }
 
-# Write a whole file
+# Keep the figure lines of a log
+proc figures {text} {
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            lappend out "$name=$value"
+        }
+    }
+    return $out
+}
+
+# Read and write whole files
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc spit {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -45,16 +63,16 @@ proc swap_passives {folder from to} {
         parameters_res_$from parameters_res_$to \
         res_${from}__cap_$from res_${to}__cap_$to]
     if {[file readable [file join $folder run.sp]]} {
-        set text [deck::slurp [file join $folder run.sp]]
+        set text [slurp [file join $folder run.sp]]
         set swapped [string map $map $text]
     } elseif {[file readable [file join $folder loop.sp]] && [file readable [file join $folder header.spice]]} {
-        set header [deck::slurp [file join $folder header.spice]]
+        set header [slurp [file join $folder header.spice]]
         set header_swapped [string map $map $header]
         if {$header_swapped eq $header} {
             fail "no passive corner to swap in $folder/header.spice"
         }
         spit [file join $folder header_swapped.spice] $header_swapped
-        set text [deck::slurp [file join $folder loop.sp]]
+        set text [slurp [file join $folder loop.sp]]
         set swapped [string map [list [file join $folder header.spice] [file join $folder header_swapped.spice]] $text]
     } else {
         fail "no deck in $folder"
@@ -71,7 +89,7 @@ proc swap_passives {folder from to} {
     if {$status != 0 || [regexp -line {^.*(Error|error:).*$} $log bad]} {
         return "error"
     }
-    return [deck::figures $log]
+    return [figures $log]
 }
 
 cd $root
@@ -87,7 +105,7 @@ foreach bench $benches {
             continue
         }
         if {$swap eq {}} {
-            set result [deck::figures [join [lmap line [split $log \n] {
+            set result [figures [join [lmap line [split $log \n] {
                 expr {[regexp {^\S+ \S+.*: (.*)$} $line -> rest] ? [string map {", " "\n"} $rest] : ""}
             }] \n]]
         } else {

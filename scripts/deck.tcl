@@ -29,28 +29,3 @@ proc deck::inline {path root} {
     }
     return [join $out \n]
 }
-
-# Join SPICE continuation lines
-proc deck::logical_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
-# Keep the figure lines of an ngspice log as name = value
-proc deck::figures {log} {
-    set out {}
-    foreach line [split $log \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
-                && [string is double -strict $value]} {
-            lappend out "$name = $value"
-        }
-    }
-    return $out
-}

@@ -18,6 +18,19 @@ namespace eval loopgain {
     variable terminals {d 1 g 2 s 3 b 4}
 }
 
+# Join SPICE continuation lines
+proc loopgain::logical_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # Move one terminal of one device to a new node
 # Returns the rewritten netlist and the name of the node that was opened.
 proc loopgain::open_terminal {netlist device terminal} {
@@ -35,7 +48,7 @@ proc loopgain::open_terminal {netlist device terminal} {
     set cell {}
     set nodes {}
     set out {}
-    foreach line [deck::logical_lines $netlist] {
+    foreach line [logical_lines $netlist] {
         set words [regexp -all -inline {\S+} $line]
         if {[string equal -nocase [lindex $words 0] .subckt]} {
             set cell [lindex $words 1]
@@ -105,6 +118,18 @@ proc loopgain::deck {template header cells node} {
     return "$title\n.include $header\n.include $cells\n$body\n"
 }
 
+# Keep the figure lines of an ngspice log
+proc loopgain::figures {log} {
+    set out {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            lappend out "$name = $value"
+        }
+    }
+    return $out
+}
+
 proc loopgain::main {argv} {
     if {[llength $argv] != 3} {
         error "usage: loop_gain.tcl TEMPLATE DEVICE TERMINAL"
@@ -141,7 +166,7 @@ proc loopgain::main {argv} {
     if {[regexp -line {^.*(Error|error:|failed).*$} $log bad]} {
         error "ngspice reported: $bad"
     }
-    set result [deck::figures $log]
+    set result [figures $log]
     if {[llength $result] == 0} {
         error "no figure in $logfile"
     }

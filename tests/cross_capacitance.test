@@ -44,7 +44,7 @@ test other-cell-ignored {a net of the same name in another cell is not counted} 
 } -result {0 7.0000}
 
 test doubled-value {doubling one capacitor moves the figure by its value} -body {
-    set text [string map {"Cw1 out vdd 0.2f" "Cw1 out vdd 0.4f"} [deck::logical_lines [deck_text]]]
+    set text [string map {"Cw1 out vdd 0.2f" "Cw1 out vdd 0.4f"} [crosscap::logical_lines [deck_text]]]
     lassign [crosscap::measure [join $text \n] pair out {vss ncas mid}] total
     format %.4f [expr {$total * 1e15}]
 } -setup {
