@@ -8,7 +8,13 @@ Ovaret events per spike with the controller at 10 MHz
 Vsupply vdd 0 {vdd}
 Iph pd 0 pwl(0 {iph} {tstep} {iph} {tstep+10u} {iph*(1+contrast)})
 .include benches/probed_chain.inc
-.include benches/neighbours.inc
+
+* Neighbour ports
+* The neighbour pixels are left out so that the 10 MHz run stays short; each
+* port sees the chain capacitance of an abutting pixel instead.
+Cnl nl vdd 100f
+Cnr nr vdd 100f
+
 .include benches/aer_harness.inc
 .param fclk=10meg trst=20u
 

@@ -274,9 +274,11 @@ column with its result.
      - fatal
      - The vertical diffuser passes the whole 150 pA diffuser bias (about 6 nS), C_s
        is 5.4 pF so that tau_s stays near 0.9 ms, and the chain shares its
-       diffusions. Mean offset at fast -0.67% of I_C (schematic), @@OFFSET_EXT@@.
+       diffusions. Mean offset at fast -0.67% of I_C on the schematic and -0.84% on the extracted
+       core (CI run).
      - ``signoff sim signoff/ovaret.toml step30 --corner fast`` with 16 samples, rerun:
-       @@STEP30_FAST@@. Rows ``steady_spikes_mismatch`` at every corner and
+       no spike in 10 ms of steady light in the nominal run or any of the 16 samples,
+       first spike 0.44 to 0.58 ms after the step (CI run, extracted core). Rows ``steady_spikes_mismatch`` at every corner and
        ``core_mean_offset``.
    * - 27
      - The neuron alone with the controller at 10 MHz fired 25 times during a 100 pA
@@ -299,7 +301,9 @@ column with its result.
        threshold 0.74 I_thr within 3% over the corners) and a threshold current of
        90 pA. The step benches now take the membrane view at the neuron's spike edge,
        not at the request that follows two or three clocks later. Rerun of the 16
-       samples at every corner: @@PEAK_RATIO@@.
+       samples at every corner: 1.36 to 1.83 at tt,
+       1.32 to 1.77 at slow and 1.37 to 1.84 at fast, and 1.29 for the 20% step at tt (CI
+       run, extracted core).
      - ``step30_margin``, ``step30_margin_mismatch``, ``step20_margin``.
    * - 29
      - A 20 mV rise of VDD moved I_C by 0.35% at DC. The low-pass pair alone gave
@@ -310,7 +314,10 @@ column with its result.
      - Cascodes on every crossing of the highpass, the low-pass pair and the neuron's
        membrane cell, with the mirrors' diode sides cascoded too. The low-pass pair
        now moves 0.010 to 0.017% and the highpass at most 0.032%.
-       @@RIPPLE@@
+       On the extracted core the ripple ratios at 1 kHz are 0.23, 0.17 and 0.14 at tt,
+       slow and fast, inside the 0.25 stretch. At 100 kHz they are 0.37, 0.37 and 1.56:
+       the fast corner misses the limit of 1 through coupling that the drawing added,
+       and stays open (CI run).
      - ``lp_supply_shift``, ``hp_supply_shift``, ``ripple_1k``, ``ripple_100k`` and
        their stretch rows.
    * - 30
@@ -341,7 +348,8 @@ Review of the changes after the first cut
 
 The changes above were described as an amendment to the plan and reviewed from the
 specification, the plan and that amendment alone, by reading, arithmetic and small
-device decks.
+device decks. The review came after the changes were first built, so its fixes were
+built on top of them.
 
 .. list-table::
    :header-rows: 1
@@ -357,7 +365,7 @@ device decks.
        0 C the bench's sink node sat near VSS (0.05 V in ``core_dc``); a real nMOS sink
        would starve and the tau currents would collapse.
      - fatal
-     - A separate long pMOS diode (four 1/20 in series) at about 1 nA from two nMOS
+     - A separate long pMOS diode (four 1/20 in series) at 0.5 nA from two nMOS
        copies biases the cascodes, which are W/L 8. The reference port now sits at
        0.61 V at slow.
      - ``bias_sink_headroom`` and ``bias_source_headroom`` (``core_dc``, every corner).

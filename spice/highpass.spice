@@ -12,16 +12,16 @@ XCtn ntau vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias to VSS
 XCnk ncas vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the nMOS cascode gates
 
 * pMOS cascode bias
-* A long diode at about 2 nA sits 0.3 V below the reference, so the cascodes
-* hold their input devices about as far below VDD as the followers hold their
-* partners. A diode stacked under the reference would do the same but put the
-* bench's sink node below VSS at ss, 1.62 V, 0 C. Wide cascodes are avoided,
-* because their drain junctions leak into the mirror diodes at 70 C.
+* A long diode at about 0.5 nA sits 0.89 V below VDD at tt, so the cascodes hold
+* their input devices several tenths of a volt below VDD. A diode stacked under
+* the reference would do the same but put the bench's sink node below VSS at ss,
+* 1.62 V, 0 C. Wide cascodes are avoided, because their drain junctions leak into
+* the mirror diodes at 70 C.
 XMpb1 pcas pcas pb1 vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ four in series are W/L 1/80
 XMpb2 pb1 pcas pb2 vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ unit
 XMpb3 pb2 pcas pb3 vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ unit
 XMpb4 pb3 pcas vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ unit
-XMnb1 nbc ntau vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 20 times Mtn's W/L, about 1 nA; only pcas depends on the ratio
+XMnb1 nbc ntau vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 20 times Mtn's W/L, 0.25 nA at tt; only pcas depends on the ratio
 XMnb2 nbc ntau vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ second unit
 XMcnb pcas ncas nbc vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit
 XCpb pcas vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the pMOS cascode gates

@@ -397,7 +397,7 @@ diffusers pass a quarter of their former weight. The sigma on the schematic is n
 The highpass biased its pMOS cascodes from a diode stacked under the tau reference. At
 ss, 1.62 V, 0 C that put the reference port, which the bench sinks, at 0.05 V (an ideal
 bench source hides it; a real nMOS sink would starve). The cascode gates now come from a
-separate long diode (`XMpb1` to `XMpb4`) carrying about 1 nA from two nMOS copies, and
+separate long diode (`XMpb1` to `XMpb4`) carrying 0.5 nA at tt from two nMOS copies, and
 the port sits at 0.61 V at slow. A first version used W/L 40 and W/L 80 cascodes: at
 70 C their drain junctions, in the VDD well, leaked into the nMOS mirror diodes, and the
 highpass output fell from 0.86 to 0.58 nA at fast. The cascodes are W/L 8 now, and the
@@ -443,3 +443,18 @@ its own.
 | `neuron_clock` spikes at 10 MHz and 100 kHz, late spikes | 2 and 2, 0 | 2 and 2, 0 | 1 and 1, 0 | 2 and 2, 0 |
 | `hp_loop_state`, `hp_loop_out`, `hp_loop_square`, worst | 82.5 deg | 80.2 deg | 81.5 deg | 81.5 deg |
 | `lp_loop` phase margin | 71.7 deg | 66.1 deg | 68.1 deg | 70.0 deg |
+
+## Ripple at 100 kHz on the extracted core
+
+The sign-off run on the extracted core read a 100 kHz ripple ratio of 1.56 at fast
+(9.2 pA of deviation against 5.9 pA for 1% contrast), and 0.37 at tt and at slow. The
+same bench's 100 kHz case at fast, rerun with the core as schematic, gives 3.8 pA of
+deviation, and reverting the highpass, the low-pass pair or the neuron one at a time to
+earlier versions left it between 3.6 and 4.0 pA, so the drawing adds the path rather
+than a circuit change. Reading the extracted netlists with `scripts/cross_capacitance.tcl`,
+the largest wiring capacitances from a VSS-domain node to VDD-domain nets are the
+highpass's mirror gates `dq` (6.6 fF to `vdd`, 8.7 fF in all) and `db` (3.3 fF to `vdd`,
+5.6 fF in all), and the low-pass pair's cascode bias `ncas` (4.0 fF). Each supply edge
+kicks those gates, and the rectifier turns both signs of the resulting current pulses
+into signal. Shielding those tracks from the `vdd` trunk, or decoupling the gates to
+`vss`, is the next step; it is not done yet.
