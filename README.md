@@ -63,7 +63,9 @@ neuron followers, the bias headroom and the core's mean offset) is met at every 
 The two rows marked unmet are on the pending list with what is known of their cause.
 The three rows of the channel at 10 MHz (`events10m`) gave no value in that run: the
 deck, which then had two neighbour pixels, had not finished after its 30 minutes. It
-now leaves the neighbours out and may take 60 minutes; {{E10}}
+now leaves the neighbours out and may take 60 minutes. Run alone on an idle machine
+(`signoff sim signoff/ovaret.toml events10m --corner tt`) it took 1,005 s and met all
+three rows: one request per spike, no late spike, and 2 spikes at both clocks.
 
 The stretch rows (ripple at 0.25 of a 1% contrast, power at 75 nW) gate nothing; the
 table shows where they are met. The real-number model, the logic's bench, reset test and

@@ -458,3 +458,13 @@ highpass's mirror gates `dq` (6.6 fF to `vdd`, 8.7 fF in all) and `db` (3.3 fF t
 kicks those gates, and the rectifier turns both signs of the resulting current pulses
 into signal. Shielding those tracks from the `vdd` trunk, or decoupling the gates to
 `vss`, is the next step; it is not done yet.
+
+## Channel at 10 MHz on the extracted core
+
+With two neighbour pixels and the extracted core, `events10m` had not finished after
+the sign-off's 30 minutes in CI, while 51 step runs shared the machine. The deck now
+leaves the neighbour pixels out (each port sees 100 fF to VDD, the chain capacitance of
+an abutting pixel), because the neighbours' DC has no bearing on how the neuron and the
+controller answer a step, and its bench may take 60 minutes. Alone on an idle machine it
+took 1,005 s for 696,000 time points at 10 MHz and 10,900 at 100 kHz, with 2 spikes at
+each clock, none late, and one request per spike.
