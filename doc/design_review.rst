@@ -316,8 +316,8 @@ column with its result.
        now moves 0.010 to 0.017% and the highpass at most 0.032%.
        On the extracted core the ripple ratios at 1 kHz are 0.23, 0.17 and 0.14 at tt,
        slow and fast, inside the 0.25 stretch. At 100 kHz they are 0.37, 0.37 and 1.56:
-       the fast corner misses the limit of 1 through coupling that the drawing added,
-       and stays open (CI run).
+       the fast corner misses the limit of 1 through the diffuser gate's wiring to VSS in
+       the drawn low-pass pair, and stays open (CI run; design notes).
      - ``lp_supply_shift``, ``hp_supply_shift``, ``ripple_1k``, ``ripple_100k`` and
        their stretch rows.
    * - 30

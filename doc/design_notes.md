@@ -448,16 +448,18 @@ its own.
 
 The sign-off run on the extracted core read a 100 kHz ripple ratio of 1.56 at fast
 (9.2 pA of deviation against 5.9 pA for 1% contrast), and 0.37 at tt and at slow. The
-same bench's 100 kHz case at fast, rerun with the core as schematic, gives 3.8 pA of
-deviation, and reverting the highpass, the low-pass pair or the neuron one at a time to
-earlier versions left it between 3.6 and 4.0 pA, so the drawing adds the path rather
-than a circuit change. Reading the extracted netlists with `scripts/cross_capacitance.tcl`,
-the largest wiring capacitances from a VSS-domain node to VDD-domain nets are the
-highpass's mirror gates `dq` (6.6 fF to `vdd`, 8.7 fF in all) and `db` (3.3 fF to `vdd`,
-5.6 fF in all), and the low-pass pair's cascode bias `ncas` (4.0 fF). Each supply edge
-kicks those gates, and the rectifier turns both signs of the resulting current pulses
-into signal. Shielding those tracks from the `vdd` trunk, or decoupling the gates to
-`vss`, is the next step; it is not done yet.
+100 kHz case at fast gives 3.8 pA with the core as schematic, 3.6 pA with only the
+highpass drawn and 9.0 pA with only the low-pass pair drawn (`signoff sim` of the
+ripple deck with one `layout` key removed), so the drawn low-pass pair adds the path.
+Adding 200 fF to VSS on the highpass's mirror gates `dq` and `db`, or on both `ncas`
+nodes, changed nothing (7.84 pA in each case, a deck with the steady and 100 kHz cases
+only). Read from the extracted netlist with `scripts/cross_capacitance.tcl`, the
+diffuser gate `ibdiff` carries 34.5 fF of wiring to VSS-domain nets, against its 130 fF
+of MIM to VDD, so each supply edge moves the diffusers' gate against their sources and
+the exponential diffusers rectify it into a shift of `vs`. In the same deck, 1 pF more
+from `ibdiff` to VDD brought the deviation from 7.84 to 3.65 pA. A larger `ibdiff`
+capacitor in the drawn low-pass pair, with the gate line kept off the substrate, is the
+fix to build next; it is not built yet.
 
 ## Channel at 10 MHz on the extracted core
 
