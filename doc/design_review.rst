@@ -396,3 +396,38 @@ built on top of them.
      - minor
      - Already covered.
      - ``hp_square_stability``.
+
+Faults found in the sign-off of the extracted core
+--------------------------------------------------
+
+The first sign-off run with both leaves simulated from their extracted layouts showed
+two faults. Each fix was proven by rerunning the bench that showed the fault on the new
+layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - ``ripple`` at fast with the extracted core: 100 kHz ripple reads 1.56 of a 1%
+       contrast. The diffuser gate ``ibdiff`` had 34.5 fF of wiring to VSS-domain nets
+       against 130 fF of MIM to VDD, so each supply edge moved the gate against the
+       diffusers' sources.
+     - fatal
+     - ``XCdd`` is now a 30 x 17 um MIM (about 1 pF) under the diffuser chain, its VDD
+       plate over the gate track. The rerun of ``ripple`` at fast reads 0.60.
+     - ``ripple_100k`` (every corner, extracted core).
+   * - 38
+     - ``hp_supply`` at fast and 10 nA on the extracted highpass: 0.054% against the
+       0.05% rule. The L = 0.5 um pMOS cascodes left their pair devices 61 mV of
+       drain-source voltage at bright light, and their DIBL moved that voltage with VDD.
+     - serious
+     - The cascode bias diode runs at 1 nA from four nMOS copies (case 32 had 0.5 nA
+       from two), which lowers ``pcas`` by 46 mV at fast. The rerun reads 0.014% at fast,
+       0.011% at tt and at slow.
+     - ``hp_supply_shift`` (every corner, 100 pA to 10 nA).

@@ -225,6 +225,18 @@ proc rail_tap {row kind {which last}} {
     rect via1 [expr {$x0 + 0.3}] [expr {$y - 0.16}] [expr {$x1 - 0.3}] [expr {$y + 0.16}]
 }
 
+# N-well tap in the right trunk column, under a VDD track of a row
+proc column_tap {row} {
+    set y [track_y $row vdd first]
+    set x $::column
+    rect nsubdiff [expr {$x - 0.5}] [expr {$y - 0.25}] [expr {$x + 0.5}] [expr {$y + 0.25}]
+    rect nsc [expr {$x - 0.38}] [expr {$y - 0.085}] [expr {$x + 0.38}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.46}] [expr {$y - 0.17}] [expr {$x + 0.46}] [expr {$y + 0.17}]
+    rect mcon [expr {$x - 0.3}] [expr {$y - 0.085}] [expr {$x + 0.3}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.4}] [expr {$y - 0.16}] [expr {$x + 0.4}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+}
+
 # Vertical trunk over every track of its net
 proc draw_trunks {} {
     foreach net [array names ::trunks] {
@@ -458,7 +470,10 @@ mim 8 8 75.5 [expr {[track_y output_b vdd last] - 7.6}] output_b vdd ibsur last 
 foreach net {sl dl dr sr} x {48.5 60.6 72.7 84.8} {
     mim 7 7 $x 1.0 chain vdd $net
 }
-mim 8 8 78.0 25.0 mirror_b vdd ibdiff last last
+# The diffuser gate's capacitor hangs under the chain, where its VDD plate
+# also covers the gate track; at 1 pF it outweighs the gate's wiring to
+# VSS-domain nets thirty times over.
+mim 30 17 12.0 -12.6 chain vdd ibdiff first first
 mim 8 8 50.0 9.7 mirror_b vss ntau first first
 mim 8 8 63.0 9.7 mirror_b vss ncas first first
 
@@ -467,6 +482,8 @@ foreach row [array names rows] {
     rail_tap $row [expr {[dict get $rows($row) rail] eq "vdd" ? "n" : "p"}]
 }
 rail_tap output_a n first
+# The column's well reaches down to the chain, so it gets a tap of its own there
+column_tap chain
 draw_trunks
 
 # Shields over the state nodes in the sink rows
@@ -501,7 +518,7 @@ set x [strip mirrors nfet_01v8 2 $x0 {ibout ibout 10 vss ibout 10 kb}]
 set x [strip mirrors nfet_01v8 2 $x {db db 10 vss db 10 kq}]
 set x [strip mirrors nfet_01v8 2 $x {dq dq 10 vss dq 10 mq}]
 set x [strip mirrors nfet_01v8 1 $x {ntau ncas 1 ncas}]
-set x [strip mirrors nfet_01v8 4 $x {vss ntau 1 nbc ntau 1 vss}]
+set x [strip mirrors nfet_01v8 4 $x {vss ntau 1 nbc ntau 1 vss ntau 1 nbc ntau 1 vss}]
 set x [strip mirrors nfet_01v8 1 $x {nbc ncas 1 pcas}]
 set x [strip mirrors nfet_01v8 1 $x {kb ncas 1 xb}]
 set x [strip mirrors nfet_01v8 1 $x {kq ncas 1 xq}]

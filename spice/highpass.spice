@@ -12,7 +12,7 @@ XCtn ntau vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the bias to VSS
 XCnk ncas vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the nMOS cascode gates
 
 * pMOS cascode bias
-* A long diode at about 0.5 nA sits 0.89 V below VDD at tt, so the cascodes hold
+* A long diode at about 1 nA sits 0.93 V below VDD at tt, so the cascodes hold
 * their input devices several tenths of a volt below VDD. A diode stacked under
 * the reference would do the same but put the bench's sink node below VSS at ss,
 * 1.62 V, 0 C. Wide cascodes are avoided, because their drain junctions leak into
@@ -23,6 +23,8 @@ XMpb3 pb2 pcas pb3 vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 p
 XMpb4 pb3 pcas vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ unit
 XMnb1 nbc ntau vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 20 times Mtn's W/L, 0.25 nA at tt; only pcas depends on the ratio
 XMnb2 nbc ntau vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ second unit
+XMnb3 nbc ntau vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ third unit; 1 nA in all puts pcas low enough that the L=0.5 cascodes leave the pair devices 0.1 V at 10 nA light, fast
+XMnb4 nbc ntau vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ fourth unit
 XMcnb pcas ncas nbc vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ cascode unit
 XCpb pcas vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the pMOS cascode gates
 

@@ -37,7 +37,7 @@ XCc vc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ C_c is 3 pF with the output ga
 XMrp ibsur ibsur vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=6.4 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ output pair density at a quarter of the centre current
 XMdd ibdiff ibdiff ibsur vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ matches the vertical diffuser, which then passes up to I_diff
 XCrp ibsur vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF holds the replica to VDD
-XCdd ibdiff vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ tracks vc, so decoupled to VDD
+XCdd ibdiff vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=17 $ tracks vc, so decoupled to VDD; 1 pF outweighs the gate wiring's ~35 fF to VSS-domain nets, which otherwise lets a supply edge move the diffusers' gate against their sources
 
 * diffusers, sharing the vs diffusion
 * Junction leakage on vs and the chain flows through the vertical diffuser and

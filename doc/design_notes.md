@@ -457,9 +457,33 @@ only). Read from the extracted netlist with `scripts/cross_capacitance.tcl`, the
 diffuser gate `ibdiff` carries 34.5 fF of wiring to VSS-domain nets, against its 130 fF
 of MIM to VDD, so each supply edge moves the diffusers' gate against their sources and
 the exponential diffusers rectify it into a shift of `vs`. In the same deck, 1 pF more
-from `ibdiff` to VDD brought the deviation from 7.84 to 3.65 pA. A larger `ibdiff`
-capacitor in the drawn low-pass pair, with the gate line kept off the substrate, is the
-fix to build next; it is not built yet.
+from `ibdiff` to VDD brought the deviation from 7.84 to 3.65 pA.
+
+The fix is a 30 x 17 um MIM (about 1 pF) from `ibdiff` to VDD in place of the 8 x 8 um
+one. It hangs under the diffuser chain, where its VDD plate also covers the gate track,
+and the right trunk column's n-well got a tap of its own there, because Magic's
+`nwell.4` check no longer saw the column's well as tapped once the cell grew downwards.
+The low-pass pair grew from 13,389 to 14,726 um2. `signoff sim` of `ripple` at fast on
+the new layout reads 0.60 (3.57 pA at 100 kHz against 5.98 pA for 1%
+contrast), down from 1.56.
+
+## Highpass supply shift at 10 nA, fast
+
+The extracted highpass moved its output by 0.054% for a 20 mV supply rise at fast and
+10 nA, against 0.032% on the schematic. Operating points at both supplies, schematic and
+extracted side by side, showed every node following VDD within a few microvolts except
+the sources of the pMOS cascodes: `lq` and `lb` followed VDD 85 uV short, because the
+L = 0.5 um cascodes lower their Vsg by DIBL when their drain-source voltage grows by
+20 mV. At bright light the pair devices under them (`Mlq`, `Mlb`) had only 61 mV of
+drain-source voltage in the extracted highpass (72 mV on the schematic, which differs
+in how the devices are split into fingers), under 3 U_T, so their current followed that
+drain voltage. Longer cascodes (L = 1 or 2 um) made it worse (0.087% and 0.053% on the
+schematic), since they raise the cascode's source, and W = 7 gave 0.027%. Doubling the
+cascode bias diode's current to 1 nA (four nMOS copies in place of two) lowers `pcas` by
+46 mV at fast and gives the pair devices 107 mV; the schematic then reads 0.010% and the
+extracted highpass 0.014% at fast, 0.011% at tt and at slow (`signoff sim` of
+`hp_supply`, worst of 100 pA to 10 nA). The output at 10 nA also moved closer to the one
+at 100 pA (0.649 against 0.680 nA in the load, from 0.574).
 
 ## Channel at 10 MHz on the extracted core
 
