@@ -5,7 +5,7 @@ CONFIG := signoff/ovaret.toml
 CORE_CONFIG := signoff/core.toml
 BUILD := build
 
-.PHONY: all build gds typ corners layout layout_figure model aer test signoff clean
+.PHONY: all build gds typ corners layout layout_figure model aer datasheet test signoff clean
 
 all: build
 
@@ -47,12 +47,23 @@ layout_figure: gds
 	$(PYTHON_EXE) scripts/core_figure.py $(BUILD)/layout/core.gds doc/core_layout.png
 
 # Real-number model
-model:
-	@echo "make model: the real-number model is not built yet (listed in signoff/pending)"; exit 1
+# The model bench fits the blocks at typical and compares the model with the
+# transistor channel; the records then use that fit.
+MODEL_RUN := $(BUILD)/model
+model: build gds
+	rm -rf $(MODEL_RUN)
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
+	tclsh scripts/model_records.tcl $(MODEL_RUN)/spec/model/tt/fitted.params $(MODEL_RUN)/records
 
 # Logic bench, reset test and flow
-aer: build
-	@echo "make aer: the logic bench, reset test and flow are not built yet (listed in signoff/pending)"; exit 1
+aer:
+	tclsh scripts/aer_bench.tcl
+	tclsh scripts/aer_reset.tcl
+	tclsh scripts/aer_flow.tcl
+
+# Datasheet curves from the last sign-off run and the model records
+datasheet:
+	tclsh scripts/datasheet_plots.tcl $(BUILD)/signoff/ovaret/spec $(MODEL_RUN)/records
 
 # Project tests and the whole sign-off of each configuration
 test: build gds
