@@ -1,5 +1,7 @@
 # Channel model runs
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts deck.tcl]
+
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable compiled
@@ -143,13 +145,7 @@ proc model::number {text where} {
 
 # Read a piecewise-linear stimulus
 proc model::read_stimulus {path} {
-    if {![file readable $path]} {
-        error "$path: no such stimulus file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
+    set text [deck::slurp $path]
     set points {}
     set number 0
     foreach line [split $text \n] {

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Controller bench
 
+source [file join [file dirname [info script]] deck.tcl]
+
 namespace eval aer_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable names {failures handshakes}
@@ -40,12 +42,7 @@ proc aer_bench::figures {text} {
 }
 
 proc aer_bench::read_log {path} {
-    if {![file exists $path]} {
-        error "$path: no such log"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [deck::slurp $path]
     if {[catch {figures $text} message]} {
         error "$path: $message"
     }

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Controller flow figures
 
+source [file join [file dirname [info script]] deck.tcl]
+
 namespace eval aerflow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable design aer_handshake
@@ -14,23 +16,12 @@ namespace eval aerflow {
     }
 }
 
-# Read a whole file
-proc aerflow::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Count the violations left after detailed routing
 # The log's last DRT-0199 count must stand after the router's last
 # iteration and agree with the entries of its DRC report, which is empty
 # when the layout is clean.
 proc aerflow::route_violations {log report} {
-    set text [read_text $log]
+    set text [deck::slurp $log]
     set lines [split $text \n]
 
     set last -1
@@ -61,7 +52,7 @@ proc aerflow::route_violations {log report} {
 
     set listed 0
     set number 0
-    foreach line [split [read_text $report] \n] {
+    foreach line [split [deck::slurp $report] \n] {
         incr number
         if {[string trim $line] eq ""} {
             continue
@@ -80,7 +71,7 @@ proc aerflow::route_violations {log report} {
 
 # Read the worst setup and hold slack of one corner's report
 proc aerflow::worst_slacks {path corner} {
-    set text [read_text $path]
+    set text [deck::slurp $path]
     if {![regexp -line {^corner (\S+)$} $text -> found]} {
         error "$path: no corner line"
     }
@@ -139,7 +130,7 @@ proc aerflow::figures {work timing} {
 proc aerflow::fail {message {log {}}} {
     puts stderr "aer_flow: $message"
     if {$log ne "" && [file isfile $log]} {
-        set lines [split [string trimright [read_text $log]] \n]
+        set lines [split [string trimright [deck::slurp $log]] \n]
         puts stderr [join [lrange $lines end-30 end] \n]
         puts stderr "aer_flow: full log in $log"
     }

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Controller reset test
 
+source [file join [file dirname [info script]] deck.tcl]
+
 namespace eval aerreset {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
@@ -9,13 +11,7 @@ namespace eval aerreset {
 # The bench prints checked_bits and unknown_outputs once each as its last
 # lines, so a log without both did not run to its end.
 proc aerreset::read_log {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
+    set text [deck::slurp $path]
     set result {}
     set number 0
     foreach line [split $text \n] {

@@ -68,7 +68,7 @@ test log-fatal {a log of a run that stopped on an error fails} -body {
 } -result failed
 
 test log-missing {a missing log fails} -body {
-    fails_with *no\ such\ log* {aer_bench::read_log [file join $scratch none.log]}
+    fails_with *cannot\ read* {aer_bench::read_log [file join $scratch none.log]}
 } -result failed
 
 test log-twice {a figure printed twice fails} -body {
@@ -96,7 +96,7 @@ test script-garbled {the script exits non-zero on a garbled log} -body {
 
 test script-missing {the script exits non-zero on a missing log} -body {
     lassign [run_script --log [file join $scratch none.log]] status output
-    list $status [string match *no\ such\ log* $output]
+    list $status [string match *cannot\ read* $output]
 } -result {1 1}
 
 # Builds that must fail

@@ -51,11 +51,11 @@ test route-disagree {a count that the report does not list fails} -body {
 } -result {1 1}
 
 test route-missing-log {a missing log fails} -body {
-    fails_on {aerflow::route_violations [case aer_route_none.log] [case aer_route_clean.rpt]} {*aer_route_none.log: no such file}
+    fails_on {aerflow::route_violations [case aer_route_none.log] [case aer_route_clean.rpt]} {cannot read *aer_route_none.log}
 } -result {1 1}
 
 test route-missing-report {a missing report fails} -body {
-    fails_on {aerflow::route_violations [case aer_route_clean.log] [case aer_route_none.rpt]} {*aer_route_none.rpt: no such file}
+    fails_on {aerflow::route_violations [case aer_route_clean.log] [case aer_route_none.rpt]} {cannot read *aer_route_none.rpt}
 } -result {1 1}
 
 test route-garbled-count {a count that is not a number fails} -body {
@@ -85,7 +85,7 @@ test timing-corner {a report of the other corner fails} -body {
 } -result {1 1}
 
 test timing-missing {a missing report fails} -body {
-    fails_on {aerflow::worst_slacks [case aer_timing_none.rpt] slow} {*aer_timing_none.rpt: no such file}
+    fails_on {aerflow::worst_slacks [case aer_timing_none.rpt] slow} {cannot read *aer_timing_none.rpt}
 } -result {1 1}
 
 test timing-truncated {a report without its min line fails} -body {
@@ -115,7 +115,7 @@ test figures-swapped {corner reports under each other's names fail} -body {
 test figures-no-timing {a flow without its fast report fails} -body {
     lassign [fake_flow partial aer_route_clean.log aer_route_clean.rpt aer_timing_slow.rpt aer_timing_fast.rpt] work out
     file delete [file join $out timing_fast.rpt]
-    fails_on {aerflow::figures $work $out} {*timing_fast.rpt: no such file}
+    fails_on {aerflow::figures $work $out} {cannot read *timing_fast.rpt}
 } -result {1 1}
 
 # Report and clean up

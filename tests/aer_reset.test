@@ -72,7 +72,7 @@ test log-fault {a run without the reset of req reads 41 of 82} -body {
 } -result {checked_bits 82 unknown_outputs 41}
 
 test log-missing {a missing log fails} -body {
-    fails_on {aerreset::read_log [case aer_reset_none.log]} {*aer_reset_none.log: no such file}
+    fails_on {aerreset::read_log [case aer_reset_none.log]} {cannot read *aer_reset_none.log}
 } -result {1 1}
 
 test log-garbled {a count that is not a number fails} -body {
