@@ -43,5 +43,8 @@ if peak_hz >= last_hz
   quit 1
 end
 echo "peak_hz = $&peak_hz"
+
+* Keep the response for the datasheet
+wrdata center_ac.dat centre
 .endc
 .end

@@ -11,8 +11,11 @@ Robserve obs 0 1meg
 Cobserve obs 0 100p
 
 .control
-save v(req_a) v(spike) v(reset_a) v(rstn_a) v(obs) v(xcore.xhighpass.vh) v(vdd)
+save v(req_a) v(spike) v(reset_a) v(rstn_a) v(obs) v(xcore.xhighpass.vh) v(vdd) i(vprobe)
 tran 2u $&tstop
+
+* Keep the waveforms for the datasheet
+wrdata step_waves.dat i(vprobe) v(obs) v(spike) v(req_a)
 
 * Check that the controller came up
 let n = length(time)

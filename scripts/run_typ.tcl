@@ -73,7 +73,17 @@ close $channel
 # Run ngspice
 puts "running the channel at tt, 1.8 V, 25 C (95 ms of transient)"
 cd $run
-if {[catch {exec ngspice -b typ.sp > typ.log 2>@1} message]} {
+set log_channel [open typ.log w]
+set simulator [open "|stdbuf -oL ngspice -b typ.sp 2>@1" r]
+while {[gets $simulator line] >= 0} {
+    puts $log_channel $line
+    if {[string match "progress:*" $line]} {
+        puts "  [string range $line 10 end]"
+        flush stdout
+    }
+}
+close $log_channel
+if {[catch {close $simulator} message]} {
     fail "ngspice failed, see $run/typ.log: $message"
 }
 set channel [open typ.log r]
