@@ -21,19 +21,23 @@ aaer_controller [ clk_d rstn_d spike_d ack_d ] [ req_d reset_d ] aer_controller
 .model aer_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
 * Load the neuron output as a logic input would
 Caer_spike spike 0 5f
-aaer_inputs [ clk_a rstn_a spike ack_a ] [ clk_d rstn_d spike_d ack_d ] aer_adc
+aaer_inputs [ rstn_a spike ack_a ] [ rstn_d spike_d ack_d ] aer_adc
 aaer_outputs [ req_d reset_d ] [ req_a reset_o ] aer_dac
 
 * Drive the neuron reset
 raer_reset reset_o reset_a 1k
 
 * Clock
-* The clock starts on a rising edge, because the two-state cosim model sees
-* no falling edge on rst_n at time zero and takes its reset values only on a
-* clock edge.
-vaer_clk clk_s 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk-5n} {1/fclk})
-raer_clk clk_s clk_a 1k
-caer_clk clk_a 0 5f
+* The clock is a digital oscillator that drives the controller's clock input
+* directly. No analog node carries it, so its edges cost the analog solver
+* no short time steps; an analog pulse through a bridge made the step benches
+* about seven times slower and set nothing that the controller sees. It starts
+* high and rises at every whole period from one period on; the first rising
+* edge, while rst_n is still low, loads the controller's reset values,
+* because the two-state cosim model sees no falling edge on rst_n at time zero.
+vaer_clk_cntl clk_cntl 0 0
+.model aer_clock d_osc cntl_array=[-1 1] freq_array=[{fclk} {fclk}] duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n
+aaer_clk clk_cntl clk_d aer_clock
 
 * Hold reset through power-up
 vaer_rstn rstn_s 0 pwl(0 0 {trst} 0 {trst+5n} {vdd})

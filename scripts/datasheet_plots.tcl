@@ -4,8 +4,8 @@
 #
 # SPEC_DIR is the spec folder of a sign-off run of signoff/ovaret.toml (the
 # benches' own output), RECORDS_DIR the output of scripts/model_records.tcl.
-# Writes doc/center_response.png, doc/step_response.png and
-# doc/latency_contrast.png with gnuplot.
+# Writes doc/center_response.png, doc/step_response.png,
+# doc/latency_contrast.png and doc/chirp_events.png with gnuplot.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -126,3 +126,14 @@ set ylabel 'first-spike latency (ms)'
 set yrange \[0:*\]
 set title 'First-spike latency at 1 nA, tt (real-number model, not transistors)'
 plot '$path' using 1:2 with linespoints title 'ON step', '$path' using 1:3 with linespoints title 'OFF step'"
+
+# Events per cycle of a long chirp, model
+set path [data_file [file join $records chirp_events.dat] 2]
+gnuplot chirp_events "
+set grid
+set logscale x
+set xlabel 'chirp frequency (Hz)'
+set ylabel 'requests per cycle'
+set yrange \[0:*\]
+set title '20% chirp at 1 nA, 2 Hz to 2 kHz over 4 s, tt (real-number model, not transistors)'
+plot '$path' using 1:2 with linespoints notitle"
