@@ -21,23 +21,26 @@ aaer_controller [ clk_d rstn_d spike_d ack_d ] [ req_d reset_d ] aer_controller
 .model aer_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
 * Load the neuron output as a logic input would
 Caer_spike spike 0 5f
-aaer_inputs [ rstn_a spike ack_a ] [ rstn_d spike_d ack_d ] aer_adc
+aaer_inputs [ clk_a rstn_a spike ack_a ] [ clk_d rstn_d spike_d ack_d ] aer_adc
 aaer_outputs [ req_d reset_d ] [ req_a reset_o ] aer_dac
 
 * Drive the neuron reset
 raer_reset reset_o reset_a 1k
 
 * Clock
-* The clock is a digital oscillator that drives the controller's clock input
-* directly. No analog node carries it, so its edges cost the analog solver
-* no short time steps; an analog pulse through a bridge made the step benches
-* about seven times slower and set nothing that the controller sees. It starts
-* high and rises at every whole period from one period on; the first rising
-* edge, while rst_n is still low, loads the controller's reset values,
-* because the two-state cosim model sees no falling edge on rst_n at time zero.
-vaer_clk_cntl clk_cntl 0 0
-.model aer_clock d_osc cntl_array=[-1 1] freq_array=[{fclk} {fclk}] duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n
-aaer_clk clk_cntl clk_d aer_clock
+* A 5 ns edge through 1 kOhm and the 5 fF of a logic input. The edges are
+* tanh-shaped, with about 5 ns from 10% to 90% at any rate, and cross VDD/2 at
+* every whole period from time zero, where the first rising edge loads the
+* controller's reset values (the two-state cosim model sees no falling edge on
+* rst_n at time zero and takes its reset values only on a clock edge). A pulse
+* source puts four breakpoints in each period, and on a 100 kHz clock those
+* made a step run three times slower; the smooth edge sets none. The
+* controller then sees each edge at the first time point past its crossing,
+* so at most one time step late; every bench keeps its largest step under a
+* quarter of the clock period, so no edge is stepped over.
+Baer_clk clk_s 0 V={vdd/2*(1+tanh(2.2/(2*pi*fclk*5n)*sin(2*pi*fclk*time)))}
+raer_clk clk_s clk_a 1k
+caer_clk clk_a 0 5f
 
 * Hold reset through power-up
 vaer_rstn rstn_s 0 pwl(0 0 {trst} 0 {trst+5n} {vdd})

@@ -11,7 +11,7 @@ Iph pd 0 {iph}
 
 .control
 save i(vchannel) v(vdd)
-tran 5u 20m
+tran 5u 20m 0 2u
 let window = time gt 10m
 let span = 10m
 if vecmax(time) < 19.9m

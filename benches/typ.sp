@@ -20,7 +20,7 @@ save v(req_a) v(ack_a) v(reset_a) v(spike) v(xchannel.vlog) v(xchannel.iopl) v(v
 * that a reader of the log sees the 95 ms run progress.
 let reached = 5m
 stop when time > 5m
-tran 5u 95m
+tran 5u 95m 0 2u
 while reached < 95m
   let reached_ms = reached * 1e3
   echo "progress: $&reached_ms ms of 95 ms simulated"

@@ -55,7 +55,9 @@ foreach run 1 2 3
     alterparam tspike2=22m
     let fclk = 100e3
     let tstop = 15e-3
-    let tstep = 10e-6
+    * The harness's clock edges set no breakpoints, so every run keeps its
+    * step under a quarter of the clock period.
+    let tstep = 2e-6
   end
   reset
   tran $&tstep $&tstop

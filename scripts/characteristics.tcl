@@ -1,0 +1,146 @@
+# Electrical characteristics table
+#
+# Usage: tclsh scripts/characteristics.tcl SPEC_DIR
+#
+# Reads spec/values.csv of a sign-off run of signoff/ovaret.toml and prints,
+# for each row listed below, the least, the typical and the greatest value
+# over the corners, the mismatch samples and the conditions of the row, as a
+# Markdown table for the datasheet and the README. Typical is the value at tt
+# with no mismatch, at the condition named in the list where the row has
+# several. A row that is listed here and missing from the file fails.
+
+namespace eval characteristics {
+    # Row, what it is, typical condition, where it was simulated
+    # Rows, what they are, typical condition, where they were simulated.
+    # The first row named gives the typical value; min and max take in all.
+    variable rows {
+        {{latency_20pct}                                  "First spike after a 20% step at 1 nA"                {}     "channel, extracted core"}
+        {{latency_30pct latency_30pct_mismatch}           "First spike after a 30% step at 1 nA"                {}     "channel, extracted core"}
+        {{steady_spikes steady_spikes_mismatch steady_spikes_typ} "Spikes in 10 ms of steady light at 1 nA"     {}     "channel, extracted core"}
+        {{step30_margin step30_margin_mismatch}           "Membrane peak over threshold, 30% step"              {}     "channel, extracted core"}
+        {{center_peak}                                    "Centre band-pass peak frequency"                     {}     "channel, extracted core"}
+        {{adaptation}                                     "Rectified step peak, largest over smallest, 100 pA to 10 nA" {} "channel, extracted core"}
+        {{ripple_1k}                                      "20 mV ripple at 1 kHz over a 1% contrast"            {}     "channel, extracted core"}
+        {{ripple_100k}                                    "20 mV ripple at 100 kHz over a 1% contrast"          {}     "channel, extracted core"}
+        {{core_offset}                                    "Centre-minus-surround offset, sigma of 16 samples"   {}     "extracted core"}
+        {{core_mean_offset}                               "Centre-minus-surround offset, no mismatch"           {}     "extracted core"}
+        {{power}                                          "Quiescent power at 1 nA"                             {}     "channel, extracted core"}
+        {{pr_bandwidth}                                   "Photoreceptor bandwidth at 100 pA"                   iph=100p "schematic"}
+        {{pr_stability}                                   "Photoreceptor phase margin, 100 pA to 10 nA"         iph=1n "schematic"}
+        {{lp_supply_shift}                                "Centre current for a 20 mV supply rise"              {}     "extracted core"}
+        {{hp_supply_shift}                                "Highpass output for a 20 mV supply rise, 100 pA to 10 nA" iph=1n "extracted core"}
+        {{events_per_spike_10mhz}                         "Requests per spike, controller at 10 MHz"            {}     "channel, extracted core"}
+        {{clock_independence}                             "Spike count, 10 MHz against 100 kHz clock"           {}     "channel, extracted core"}
+        {{model_threshold}                                "Neuron threshold at the rectifier output (fitted)"   {}     "schematic"}
+        {{model_agreement}                                "Model against transistors, mean first-spike latency" {}     "model and channel"}
+        {{aer_bench}                                      "Controller mismatches against its reference"         {}     "logic, Icarus"}
+        {{aer_bench_coverage}                             "Handshakes checked"                                  {}     "logic, Icarus"}
+        {{aer_reset}                                      "Output bits unknown after reset"                     {}     "logic, Icarus"}
+        {{aer_route}                                      "Routing violations, controller"                      {}     "OpenROAD, sky130_fd_sc_hd"}
+        {{aer_setup_slow}                                 "Setup slack at 10 MHz, slow, 5% derate"              {}     "OpenROAD, sky130_fd_sc_hd"}
+        {{aer_hold_slow}                                  "Hold slack, slow, 5% derate"                         {}     "OpenROAD, sky130_fd_sc_hd"}
+        {{aer_setup_fast}                                 "Setup slack at 10 MHz, fast, 5% derate"              {}     "OpenROAD, sky130_fd_sc_hd"}
+        {{aer_hold_fast}                                  "Hold slack, fast, 5% derate"                         {}     "OpenROAD, sky130_fd_sc_hd"}
+    }
+}
+
+# Read values.csv into a dictionary of row -> list of {where value unit}
+proc characteristics::read_values {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set header [gets $channel]
+    if {$header ne "row,where,value,unit,netlist"} {
+        close $channel
+        error "$path: unexpected header '$header'"
+    }
+    set values [dict create]
+    set number 1
+    while {[gets $channel line] >= 0} {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        # A quoted field may hold commas
+        if {![regexp {^([^,]+),("[^"]*"|[^,]*),([^,]+),([^,]*),([^,]*)$} $line -> row where value unit netlist]} {
+            close $channel
+            error "$path:$number: unparsed line '$line'"
+        }
+        set where [string trim $where \"]
+        if {![string is double -strict $value]} {
+            close $channel
+            error "$path:$number: '$value' is not a number"
+        }
+        dict lappend values $row [list $where $value $unit]
+    }
+    close $channel
+    return $values
+}
+
+# Format a value with three significant figures, or as a whole number from 100
+proc characteristics::format_value {value} {
+    if {$value == round($value) && abs($value) < 1e6} {
+        return [format %.0f $value]
+    }
+    if {abs($value) >= 100} {
+        return [format %.0f $value]
+    }
+    set text [format %.3g $value]
+    if {[string match *e* $text]} {
+        return [format %.4f $value]
+    }
+    return $text
+}
+
+proc characteristics::table {values} {
+    variable rows
+    set lines {}
+    lappend lines "| characteristic | min | typ | max | unit | run (rows) |"
+    lappend lines "|---|---|---|---|---|---|"
+    foreach entry $rows {
+        lassign $entry names label condition run
+        set all {}
+        set typical {}
+        set unit ""
+        set nominal [expr {$condition eq "" ? "tt" : "tt $condition"}]
+        foreach row $names {
+            if {![dict exists $values $row]} {
+                error "row $row is not in the run's values"
+            }
+            foreach item [dict get $values $row] {
+                lassign $item where value unit
+                lappend all $value
+                if {$typical eq "" && $row eq [lindex $names 0] && ($where eq $nominal || [string match "tt, *" $where])} {
+                    set typical $value
+                }
+            }
+        }
+        if {$typical eq ""} {
+            error "row [lindex $names 0] has no value at $nominal"
+        }
+        set all [lsort -real $all]
+        set least [format_value [lindex $all 0]]
+        set greatest [format_value [lindex $all end]]
+        if {[llength $all] == 1} {
+            set least ""
+            set greatest ""
+        }
+        set keys "`[join $names "`, `"]`"
+        lappend lines "| $label | $least | [format_value $typical] | $greatest | $unit | $run ($keys) |"
+    }
+    return [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh scripts/characteristics.tcl SPEC_DIR"
+        exit 1
+    }
+    if {[catch {
+        puts [characteristics::table [characteristics::read_values [file join [lindex $argv 0] values.csv]]]
+    } message]} {
+        puts stderr "characteristics: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,71 @@
+# Electrical characteristics table tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {start pass error}
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root scripts characteristics.tcl]
+set cases [file join $here cases]
+
+# Rows of the case file
+set characteristics::rows {
+    {{latency_30pct latency_30pct_mismatch} "Latency" {} "channel"}
+    {{core_offset} "Offset sigma" {} "core"}
+    {{pr_stability} "Phase margin" iph=1n "schematic"}
+    {{pr_bandwidth} "Bandwidth" iph=100p "schematic"}
+}
+
+proc line_of {table label} {
+    foreach line [split $table \n] {
+        if {[string match "| $label |*" $line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
+set values [characteristics::read_values [file join $cases characteristics_values.csv]]
+set table [characteristics::table $values]
+
+test min-typ-max {min and max take in the mismatch samples, typ is tt without mismatch} -body {
+    line_of $table Latency
+} -result {| Latency | 0.37 | 0.47 | 0.51 | ms | channel (`latency_30pct`, `latency_30pct_mismatch`) |}
+
+test sigma-row {a row with one value shows it as typical only} -body {
+    line_of $table "Offset sigma"
+} -result {| Offset sigma |  | 1.27 |  | % | core (`core_offset`) |}
+
+test condition {typical is taken at the named condition} -body {
+    line_of $table "Phase margin"
+} -result {| Phase margin | 57.9 | 65.2 | 78.3 | deg | schematic (`pr_stability`) |}
+
+test whole-numbers {values from 100 up print as whole numbers} -body {
+    line_of $table Bandwidth
+} -result {| Bandwidth |  | 2445 |  | Hz | schematic (`pr_bandwidth`) |}
+
+test missing-row {a listed row that the run lacks fails} -body {
+    set characteristics::rows {{{power} "Power" {} "channel"}}
+    characteristics::table $values
+} -returnCodes error -result {row power is not in the run's values}
+
+test missing-typical {a row with no value at the typical condition fails} -body {
+    set characteristics::rows {{{pr_stability} "Phase margin" iph=3n "schematic"}}
+    characteristics::table $values
+} -returnCodes error -result {row pr_stability has no value at tt iph=3n}
+
+test garbled-file {a value that is not a number fails} -body {
+    characteristics::read_values [file join $cases characteristics_garbled.csv]
+} -returnCodes error -match glob -result {*characteristics_garbled.csv:3: 'fast' is not a number}
+
+test missing-file {a missing file fails} -body {
+    characteristics::read_values [file join $cases no_such_values.csv]
+} -returnCodes error -match glob -result {cannot read *no_such_values.csv}
+
+# Report
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -494,3 +494,32 @@ an abutting pixel), because the neighbours' DC has no bearing on how the neuron 
 controller answer a step, and its bench may take 60 minutes. Alone on an idle machine it
 took 1,005 s for 696,000 time points at 10 MHz and 10,900 at 100 kHz, with 2 spikes at
 each clock, none late, and one request per spike.
+
+## Controller clock that cost the analog solver its time steps
+
+The sign-off run of CI took about an hour, most of it in the 51 `step30` runs, and
+`events10m` needed 1,005 s alone. The cause was the bench's clock: a pulse source with
+5 ns edges, through 1 kOhm into the 5 fF of the controller's input. A pulse source puts a
+breakpoint at each of its four corners in every period, and the solver restarts from a
+short step at each one: 5,600 times in a 14 ms step run at 100 kHz, although nothing in
+the channel is coupled to the clock. Three replacements were run on `step30` at tt, on
+the same commit and a quiet machine:
+
+| clock | wall time | latency | membrane peak over threshold |
+|---|---|---|---|
+| pulse source, 5 ns edges, 1 kOhm and 5 fF (before) | 251 s | 0.4700 ms | 1.557 |
+| digital oscillator straight into the controller | 42 s | 0.4700 ms | 1.546 |
+| DAC bridge with 5 ns edges after a digital oscillator | 335 s, then a time step too small at the contrast step | | |
+| tanh-shaped 5 ns edges, 1 kOhm and 5 fF | 75 s | 0.4715 ms | 1.546 |
+
+The digital oscillator was the fastest, but it drops the source impedance and the real
+edge that a bench's clock must have. The harness now drives the clock with tanh-shaped
+edges (about 5 ns from 10% to 90%) through the same 1 kOhm and 5 fF. The smooth edge
+sets no breakpoint, so the controller sees each edge at the first time point past its
+crossing: at most one step late, which moved the latency by 1.5 us in 470 us. Every
+bench and test keeps its largest step under a quarter of the clock period so that no
+edge is stepped over; `power` and `typ` now cap it at 2 us, and the idle run of the
+controller's smoke test went from 10 us to 2 us steps. With this clock `events10m` took
+759 s at tt (227,000 points at 10 MHz), against 1,005 s before, `neuron_clock` 142 s and
+`power` 109 s (35.9 nW against 35.2 nW before, with its step now capped), every row still met, so the three rows of `events10m` now run at every
+corner.
