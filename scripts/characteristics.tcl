@@ -3,7 +3,8 @@
 # Usage: tclsh scripts/characteristics.tcl SPEC_DIR
 #
 # Reads spec/values.csv of a sign-off run of signoff/ovaret.toml and prints,
-# for each row listed below, the least, the typical and the greatest value
+# for each row listed below, its limit from the configuration (the locked
+# limits and the project's rows), and the least, the typical and the greatest value
 # over the corners, the mismatch samples and the conditions of the row, as a
 # Markdown table for the datasheet and the README. Typical is the value at tt
 # with no mismatch, at the condition named in the list where the row has
@@ -42,6 +43,46 @@ namespace eval characteristics {
         {{aer_setup_fast}                                 "Setup slack at 10 MHz, fast, 5% derate"              {}     "OpenROAD, sky130_fd_sc_hd"}
         {{aer_hold_fast}                                  "Hold slack, fast, 5% derate"                         {}     "OpenROAD, sky130_fd_sc_hd"}
     }
+}
+
+# Read the limits of the [[spec]] rows of configuration files
+# Returns a dictionary of row -> limit text.
+proc characteristics::read_limits {paths} {
+    set limits [dict create]
+    foreach path $paths {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        foreach block [lrange [split [string map {"\n\[\[" "\x01"} "\n$text"] \x01] 1 end] {
+            if {![string match {spec]]*} $block]} {
+                continue
+            }
+            if {![regexp -line {^name = "([^"]+)"} $block -> name]} {
+                error "$path: a \[\[spec\]\] row without a name"
+            }
+            # The limits are kept as the file writes them
+            set least ""
+            set most ""
+            regexp -line {^min = (\S+)} $block -> least
+            regexp -line {^max = (\S+)} $block -> most
+            if {$least ne "" && $most ne "" && $least == $most} {
+                set limit "exactly $least"
+            } elseif {$least ne "" && $most ne ""} {
+                set limit "$least to $most"
+            } elseif {$most ne ""} {
+                set limit "at most $most"
+            } elseif {$least ne ""} {
+                set limit "at least $least"
+            } else {
+                error "$path: row $name has no limit"
+            }
+            dict set limits $name $limit
+        }
+    }
+    return $limits
 }
 
 # Read values.csv into a dictionary of row -> list of {where value unit}
@@ -93,11 +134,11 @@ proc characteristics::format_value {value} {
     return $text
 }
 
-proc characteristics::table {values} {
+proc characteristics::table {values limits} {
     variable rows
     set lines {}
-    lappend lines "| characteristic | min | typ | max | unit | run (rows) |"
-    lappend lines "|---|---|---|---|---|---|"
+    lappend lines "| characteristic | limit | min | typ | max | unit | run (rows) |"
+    lappend lines "|---|---|---|---|---|---|---|"
     foreach entry $rows {
         lassign $entry names label condition run
         set all {}
@@ -119,6 +160,9 @@ proc characteristics::table {values} {
         if {$typical eq ""} {
             error "row [lindex $names 0] has no value at $nominal"
         }
+        if {![dict exists $limits [lindex $names 0]]} {
+            error "row [lindex $names 0] has no limit"
+        }
         set all [lsort -real $all]
         set least [format_value [lindex $all 0]]
         set greatest [format_value [lindex $all end]]
@@ -127,7 +171,8 @@ proc characteristics::table {values} {
             set greatest ""
         }
         set keys "`[join $names "`, `"]`"
-        lappend lines "| $label | $least | [format_value $typical] | $greatest | $unit | $run ($keys) |"
+        set limit [dict get $limits [lindex $names 0]]
+        lappend lines "| $label | $limit | $least | [format_value $typical] | $greatest | $unit | $run ($keys) |"
     }
     return [join $lines \n]
 }
@@ -137,8 +182,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh scripts/characteristics.tcl SPEC_DIR"
         exit 1
     }
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set configurations [list [file join $root signoff ovaret.limits.toml] [file join $root signoff ovaret.toml]]
     if {[catch {
-        puts [characteristics::table [characteristics::read_values [file join [lindex $argv 0] values.csv]]]
+        set values [characteristics::read_values [file join [lindex $argv 0] values.csv]]
+        puts [characteristics::table $values [characteristics::read_limits $configurations]]
     } message]} {
         puts stderr "characteristics: $message"
         exit 1
