@@ -32,6 +32,7 @@ Hview view 0 Viopl 1e12
 Rview view membrane 1meg
 Cview membrane 0 100p
 
+* ngspice's KLU solver breaks .noise, so this bench uses the sparse solver
 .options sparse
 .control
 * Device noise of the channel

@@ -24,63 +24,84 @@ reaches the filters only as common mode.
                                    \____________ core ____________/
 ```
 
+The datasheet, `doc/datasheet.md`, is the user guide: pins, bias currents, operating
+conditions, the electrical characteristics, curves, noise and the model.
+
 ## Results
 
 The filter core (`highpass` and `lowpass_pair`) is drawn in Magic, and every row below
 that involves it is simulated on its extracted netlist (capacitance only), with the
 photoreceptor, rectifier and neuron as schematics with junction areas and estimated
 wire loads. Mismatch figures use the kit's `tt_mm` section with seeds 1 to 16. The
-corners are tt (1.8 V, 25 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C). Every
-figure comes from the sign-off run of CI on a clean clone (`signoff run
-signoff/ovaret.toml` and `signoff run signoff/core.toml`) on commit 78a3d43. Later
-commits changed comments, documents, the pending list and the `events10m` deck
-(described below the table). The run's report (`build/signoff/ovaret/report.json`)
-holds every figure of every run.
+corners are tt (1.8 V, 25 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C). Min
+and max take in every corner, mismatch sample and condition of the rows named; typ is tt
+without mismatch.
 
-| figure | limit | tt | slow | fast | 16 mismatch samples a corner |
-|---|---|---|---|---|---|
-| first spike after a 20% step at 1 nA | at most 2 ms | 0.56 ms | | | |
-| spikes in 10 ms of steady light at 1 nA | 0 | 0 | 0 | 0 | 0 in all 48 |
-| first spike after a 30% step | at most 5 ms | 0.47 ms | 0.48 ms | 0.49 ms | 0.40 to 0.58 ms |
-| membrane view's peak over its value at the first spike, 30% step (project row) | at least 1.3 | 1.55 | 1.49 | 1.59 | 1.32 to 1.84 |
-| the same for a 20% step (project row) | at least 1.25 | 1.29 | | | |
-| centre band-pass peak, extracted core in the channel | 180 to 420 Hz | 335 Hz | 335 Hz | 299 Hz | |
-| centre band-pass peak, extracted core alone (`core_ac`) | 180 to 420 Hz | 335 Hz | 335 Hz | 299 Hz | |
-| rectified step peak, largest over smallest, 100 pA to 10 nA | at most 2 | 1.26 | 1.40 | 1.27 | |
-| ripple at 1 kHz over 1% contrast, extracted core | at most 1 (stretch 0.25) | 0.23 | 0.17 | 0.14 | |
-| ripple at 100 kHz over 1% contrast, extracted core | at most 1 (stretch 0.25) | 0.37 | 0.37 | **1.56, unmet** | |
-| centre-minus-surround offset, extracted core | sigma at most 3% | -0.15% | -0.15% | -0.84% | sigma 1.82% at tt |
-| quiescent power | at most 150 nW (stretch 75) | 35.0 nW | | | |
-| photoreceptor phase margin, 100 pA to 10 nA | at least 45 deg | 57.9 deg | 57.2 deg | 58.6 deg | |
-| photoreceptor bandwidth at 100 pA (project row) | at least 2 kHz | 2.44 kHz | 2.72 kHz | 2.44 kHz | |
-| low-pass pair's centre current for a 20 mV supply rise (project row) | at most 0.05% | 0.011% | 0.018% | 0.010% | |
-| highpass output for a 20 mV supply rise, worst of 100 pA to 10 nA (project row) | at most 0.05% | 0.038% | 0.036% | **0.054%, unmet** | |
-| neuron alone, late spikes and 10 MHz against 100 kHz count (project rows) | 0 and at most 1 | 0, 0 | 0, 0 | 0, 0 | |
-| `iopl` to VDD-domain nets, extracted (project row) | at most 1 fF | 0.42 fF | | | |
+Every figure comes from the sign-off run of CI on a clean clone (`signoff run
+signoff/ovaret.toml` and `signoff run signoff/core.toml`) on commit b650f6e, which
+ended `SIGNOFF PASS` for both with nothing on the pending list. Later commits changed
+documents, plots and a comment in the `noise` bench, which the sign-off does not run.
+The table was printed from that run's `spec/values.csv` by
+`scripts/characteristics.tcl`, and the datasheet holds the same table. The centre peak of
+the extracted core alone (`core_ac` in `signoff/core.toml`) is 335 Hz at tt and slow and
+299 Hz at fast, as in the channel.
 
-Every other project row (the loop margins of the highpass, low-pass pair, rectifier and
-neuron followers, the bias headroom and the core's mean offset) is met at every corner.
-The two rows marked unmet are on the pending list with what is known of their cause.
-The three rows of the channel at 10 MHz (`events10m`) gave no value in that run: the
-deck, which then had two neighbour pixels, had not finished after its 30 minutes. It
-now leaves the neighbours out and may take 60 minutes. Run alone on an idle machine
-(`signoff sim signoff/ovaret.toml events10m --corner tt`) it took 1,005 s and met all
-three rows: one request per spike, no late spike, and 2 spikes at both clocks.
+| characteristic | limit | min | typ | max | unit | run (rows) |
+|---|---|---|---|---|---|---|
+| First spike after a 20% step at 1 nA | at most 2 |  | 0.551 |  | ms | channel, extracted core (`latency_20pct`) |
+| First spike after a 30% step at 1 nA | at most 5 | 0.371 | 0.471 | 0.51 | ms | channel, extracted core (`latency_30pct`, `latency_30pct_mismatch`) |
+| Spikes in 10 ms of steady light at 1 nA | at most 0 | 0 | 0 | 0 | spikes | channel, extracted core (`steady_spikes`, `steady_spikes_mismatch`, `steady_spikes_typ`) |
+| Membrane peak over threshold, 30% step | at least 1.3 | 1.39 | 1.55 | 2.14 |  | channel, extracted core (`step30_margin`, `step30_margin_mismatch`) |
+| Centre band-pass peak frequency | 180 to 420 | 299 | 335 | 335 | Hz | channel, extracted core (`center_peak`) |
+| Rectified step peak, largest over smallest, 100 pA to 10 nA | at most 2 | 1.41 | 1.41 | 1.53 |  | channel, extracted core (`adaptation`) |
+| 20 mV ripple at 1 kHz over a 1% contrast | at most 1 | 0.137 | 0.231 | 0.231 |  | channel, extracted core (`ripple_1k`) |
+| 20 mV ripple at 100 kHz over a 1% contrast | at most 1 | 0.473 | 0.473 | 0.597 |  | channel, extracted core (`ripple_100k`) |
+| Centre-minus-surround offset, sigma of 16 samples | at most 3 |  | 1.27 |  | % | extracted core (`core_offset`) |
+| Centre-minus-surround offset, no mismatch | -1 to 1 | -0.815 | -0.147 | -0.147 | % | extracted core (`core_mean_offset`) |
+| Quiescent power at 1 nA | at most 150 |  | 35.9 |  | nW | channel, extracted core (`power`) |
+| Photoreceptor bandwidth at 100 pA | at least 2000 | 2436 | 2445 | 2715 | Hz | schematic (`pr_bandwidth`) |
+| Photoreceptor phase margin, 100 pA to 10 nA | at least 45 | 57.2 | 65.2 | 78.3 | deg | schematic (`pr_stability`) |
+| Centre current for a 20 mV supply rise | at most 0.05 | 0.00969 | 0.0107 | 0.0176 | % | extracted core (`lp_supply_shift`) |
+| Highpass output for a 20 mV supply rise, 100 pA to 10 nA | at most 0.05 | 0.00243 | 0.00334 | 0.0145 | % | extracted core (`hp_supply_shift`) |
+| Requests per spike, controller at 10 MHz | exactly 1 | 1 | 1 | 1 |  | channel, extracted core (`events_per_spike_10mhz`) |
+| Spike count, 10 MHz against 100 kHz clock | at most 1 | 0 | 0 | 0 | spikes | channel, extracted core (`clock_independence`) |
+| Neuron threshold at the rectifier output (fitted) | 50 to 85 | 67 | 67 | 69.6 | pA | schematic (`model_threshold`) |
+| Model against transistors, mean first-spike latency | at most 20 | 4.82 | 8.17 | 16.9 | % | model and channel (`model_agreement`) |
+| Controller mismatches against its reference | at most 0 |  | 0 |  |  | logic, Icarus (`aer_bench`) |
+| Handshakes checked | at least 200 |  | 475 |  |  | logic, Icarus (`aer_bench_coverage`) |
+| Output bits unknown after reset | at most 0 |  | 0 |  |  | logic, Icarus (`aer_reset`) |
+| Routing violations, controller | at most 0 |  | 0 |  |  | OpenROAD, sky130_fd_sc_hd (`aer_route`) |
+| Setup slack at 10 MHz, slow, 5% derate | at least 0 |  | 4.3 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_setup_slow`) |
+| Hold slack, slow, 5% derate | at least 0 |  | 0.646 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_hold_slow`) |
+| Setup slack at 10 MHz, fast, 5% derate | at least 0 |  | 4.82 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_setup_fast`) |
+| Hold slack, fast, 5% derate | at least 0 |  | 0.158 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_hold_fast`) |
 
-The stretch rows (ripple at 0.25 of a 1% contrast, power at 75 nW) gate nothing; the
-table shows where they are met. The real-number model, the logic's bench, reset test and
-flow, and the planted faults in the model and the logic are not built yet;
-`signoff/pending` lists each of them.
+Every other row of that run is met at every corner as well: the loop margins of the
+highpass, low-pass pair, rectifier and neuron followers, the neuron alone against the
+clock, the late spikes of the channel at 10 MHz, and the bias headroom.
+
+The stretch rows gate nothing: ripple at 1 kHz is within 0.25 of a 1% contrast at every
+corner (at most 0.231) and the power (35.9 nW) within 75 nW, but ripple at 100 kHz, at
+0.473 to 0.597 of a 1% contrast, misses its stretch of 0.25 at every corner while
+meeting its limit of 1.
+
+The model's row compares the mean first-spike latency of ten ON and OFF steps (20% to 40%,
+one fixed seed) on the real-number model, fitted at the same corner, and on the
+transistor channel. Its fitted parameters are effective ones: the photoreceptor's pole at
+1 nA also carries the highpass's lag behind `vt`, and the membrane's time constant also
+carries the rectifier's dead zone, so each is longer than the block's own.
 
 ### Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the project; it must turn a
-passing item into a failing one.
+passing item into a failing one. All four were caught in the run above.
 
 | fault | slip | caught by |
 |---|---|---|
 | `rectifier_long_input_pair` | the rectifier's input pair drawn at L = 2 um instead of 0.2 um | `rect_stability` (32.8 deg at tt and -100 pA in a run of the patched copy) |
 | `state_cap_to_vss` | the centre state capacitor's metal 3 plate wired to `vss` in `layout/core.tcl` | LVS of `lowpass_pair` |
+| `aer_skip_ack_release` | the controller goes from request straight to refractory on `ack`, without waiting for `ack` to fall | `aer_bench` (408 failures in a run of the patched copy) |
+| `neuron_wide_threshold_diode` | the neuron's threshold diode drawn at W = 2 um instead of 1 um | `model_threshold`, the threshold that the `model` bench fits (31.2 pA at tt in a run of the patched copy) |
 
 ### Drawn core
 
@@ -89,30 +110,32 @@ wires and stacks them as `core`. The centre and surround output devices and the
 subtracting mirror are two-dimensional common-centroid arrays with dummies, the
 translinear pairs are interdigitated, the diffusers form one strip of shared
 diffusions, and every MIM has its metal 3 plate on its own rail and sits over devices
-of that rail's domain.
+of that rail's domain. The 1 pF that decouples the diffuser gate to VDD sits under the
+diffuser strip.
 
 | cell | area | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|
-| `highpass` | 7,533 um2 | 0, 0 | match |
-| `lowpass_pair` | 13,389 um2 | 0, 0 | match |
-| `core` | 21,308 um2 (104.4 x 204.1 um) | 0, 0 (once, outside CI) | match (once, outside CI) |
+| `highpass` | 7,533 um2 (102.0 x 73.9 um) | 0, 0 | match |
+| `lowpass_pair` | 14,726 um2 (104.4 x 141.1 um) | 0, 0 | match |
+| `core` | 23,981 um2 (104.4 x 229.7 um) | 0, 0 | match |
 
-CI judges DRC and LVS on the two leaves, which `signoff/core.toml` lists; the stacked
-`core` was checked once with a configuration that lists it alone. The core is about
-five times the 60 x 70 um that the plan estimated; the diffuser strip
-(81 um) and the metal 2 track rows set its size. The capacitance from `iopl` to
-VDD-domain nets is 0.42 fF in the extracted low-pass pair (row `iopl_coupling`).
+CI judges DRC, LVS and extraction of the two leaves and the stacked `core`, which
+`signoff/core.toml` lists. The core
+is about six times the 60 x 70 um that the plan estimated; the diffuser strip (81 um) and
+the metal 2 track rows set its size. The capacitance from `iopl` to VDD-domain nets is
+0.42 fF in the extracted low-pass pair (row `iopl_coupling`, limit 1 fF).
 
 ![Drawn core](doc/core_layout.png)
 
 ## Running it
 
 You need the tools of the `chip` machine: ngspice 45 with XSPICE and `vlnggen`,
-Verilator, Tcl 8.6 with tcllib, and the SKY130 kit in `$PDK_ROOT`. The project also needs
-`signoff`, the sign-off command installed on the machine. It judges every bench, corner
-and mismatch sample against the specification's locked rows. Only a last line of
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
-pending list.
+Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic,
+Netgen, KLayout, Tcl 8.6 with tcllib, and the SKY130 kit in `$PDK_ROOT`. `.ci/install`
+checks for them and installs gnuplot. The project also needs `signoff`, the sign-off
+command installed on the machine. It judges every bench, corner and mismatch sample
+against the specification's locked rows. Only a last line of `SIGNOFF PASS` is signed
+off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine, these two commands run the channel at typical and pass the tests:
 
@@ -122,15 +145,16 @@ bash .ci/run
 ```
 
 `make typ` runs the whole channel at tt for 95 ms, with contrast steps and a chirp into
-the photodiode and spikes out through the handshake, prints a table of the events and
-writes `doc/typ_waves.png`. All five blocks are schematics here. It took 30 minutes on
-one core while other simulations shared the machine. On this design it printed:
+the photodiode and spikes out through the handshake, prints its progress in simulated
+time, then a table of the events, and writes `doc/typ_waves.png`. All five blocks are
+schematics here. It took 7 minutes on one core of this machine, with the design as
+committed here. It printed:
 
 | interval | events | first event after the step |
 |---|---|---|
 | steady light, 5 to 15 ms | 0 | |
 | +30% step at 15 ms | 2 | 0.42 ms |
-| -23% step at 25 ms | 2 | 0.61 ms |
+| -23% step at 25 ms | 2 | 0.60 ms |
 | -30% step at 35 ms | 3 | 0.60 ms |
 | +43% step at 45 ms | 3 | 0.37 ms |
 | 20% chirp, 20 Hz to 1 kHz, 55 to 95 ms | 67 | |
@@ -139,27 +163,25 @@ one core while other simulations shared the machine. On this design it printed:
 
 `.ci/run` installs what it needs, builds the controller and the core's GDS, runs the
 project's own tests, runs `signoff run` on `signoff/core.toml` and `signoff/ovaret.toml`
-and prints the pending list.
+and prints the pending list. On a clean clone with an empty HOME it took 34 minutes
+(2,043 s) on this 8-core machine with nothing else running (commit b650f6e). The 51
+`step30` runs and the three 10 MHz channel runs of `events10m` take most of it. Every
+bench clocks the controller through smooth 5 ns edges that set no solver breakpoints;
+with a pulse source, CI on an earlier commit without the model's bench took 61 minutes
+(design notes, "Controller clock that cost the analog solver its time steps").
 
 | target | what it does |
 |---|---|
 | `make build` | compiles the handshake controller for ngspice with `vlnggen` into `build/` |
-| `make typ` | the whole channel at typical, with a results table and a plot |
+| `make typ` | the whole channel at typical, with its progress, a results table and a plot |
 | `make corners` | every bench at tt, slow and fast, with the mismatch runs |
 | `make test` | the project's tests and the whole sign-off |
 | `make gds` | draws the core in Magic (`layout/core.tcl`) into `build/layout/` |
-| `make layout` | the same, then DRC, LVS and extraction of both leaves with `signoff/core.toml` |
+| `make layout` | the same, then DRC, LVS and extraction of both leaves and the core with `signoff/core.toml` |
 | `make layout_figure` | the GDS, then `doc/core_layout.png` |
-| `make model`, `make aer` | not built yet; each says so and fails |
-
-CI took 79 minutes on this 8-core machine (4,714 s for `.ci/run` on a clean clone with
-an empty HOME, while other simulations used two to four of the cores for its first
-75 minutes). The step benches on the extracted core take about 8 minutes each with eight
-running at once, and the 51 `step30` runs of the three corners dominate. That run
-ended `SIGNOFF PASS` for `signoff/core.toml` and `SIGNOFF FAIL` for
-`signoff/ovaret.toml`, on the two rows that are now on the pending list and on the
-`events10m` time-out described above, so with those listed its verdict is
-`SIGNOFF OPEN`.
+| `make model` | the `model` bench at tt into `build/model/`, then the model's records: latency from 20% to 40% contrast and a 4 s chirp (`scripts/model_records.tcl`) |
+| `make aer` | the controller's self-checking bench, its Icarus reset test and its OpenROAD flow |
+| `make datasheet` | the datasheet's curves, from `build/signoff/ovaret/spec` (after `make test` or `make corners`) and `build/model/records` (after `make model`) |
 
 ## Layout of the repository
 
@@ -167,12 +189,14 @@ ended `SIGNOFF PASS` for `signoff/core.toml` and `SIGNOFF FAIL` for
 |---|---|
 | `spice/` | one block a file: `photoreceptor`, `highpass`, `lowpass_pair`, `rectifier`, `neuron`, and the levels `core` and `channel` |
 | `rtl/` | `aer_handshake.sv`, the controller, and `aer_cosim.sv`, its d_cosim wrapper |
-| `benches/` | the ngspice benches named after the figures they print, and their shared fixtures |
+| `model/` | `ovaret_channel.sv`, the real-number model; `characterise.tcl` and `fit.tcl`, which fit its parameters from the block decks in `model/decks/`; `model.tcl`, which runs it in Icarus |
+| `benches/` | the ngspice benches named after the figures they print, their shared fixtures, and the controller's SystemVerilog benches |
+| `flow/` | the OpenROAD flow's configuration for `aer_handshake` |
 | `layout/` | `core.tcl`, the Magic script that draws the core |
-| `scripts/` | Tcl: the ripple figure, the open-loop gain bench, the cross-capacitance bench, the crossings and the typical run; `core_figure.py` draws the layout plot in KLayout |
+| `scripts/` | Tcl: the ripple figure, the open-loop gain bench, the cross-capacitance bench, the crossings, the typical run, the model bench and records, the controller's bench, reset test and flow, the characteristics table and the datasheet's curves; `core_figure.py` draws the layout plot in KLayout |
 | `signoff/` | the two configurations (`ovaret.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | Tcl tests of the project's own measurements; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
-| `doc/` | design notes, the design review and plots |
+| `doc/` | the datasheet, design notes, the design review and plots |
 
 ## Bench currents
 

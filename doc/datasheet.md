@@ -1,0 +1,253 @@
+# Ovaret pixel channel
+
+Ovaret is one pixel channel of an event-based vision sensor in SKY130. You connect a
+photodiode to it, and it reports changes of contrast as address events: each spike
+leaves the channel as a four-phase request and acknowledge handshake with your arbiter.
+Inside, the photocurrent is compressed to a log voltage, high-passed in the log domain
+with a contrast gain of 2, split into a centre and a delayed surround, subtracted,
+rectified and integrated by a leaky integrate-and-fire neuron.
+
+The channel is built for supply immunity. Every state capacitor returns to the source
+rail of its own tau cell, the photoreceptor's output is referenced to VDD, and every
+device whose current crosses from the VDD domain to the VSS domain is cascoded. A 20 mV
+supply square wave therefore moves the rectified output less than a 1% contrast change
+does, at 1 kHz and at 100 kHz.
+
+## Block diagram
+
+```
+            VDD-referenced log domain (pMOS, caps to VDD)                    VSS-referenced current domain
+ photodiode  +--------------+ vlog +-----------+ vt  +------------------+ iopl +-----------+ irect +---------+ spike +-----------+ req
+ ----------->| photoreceptor|----->| highpass  |---->| lowpass_pair     |----->| rectifier |------>| neuron  |------>| aer       |---> arbiter
+   pd        | nMOS CS amp, |      | I_b (Iph /|     | centre vc,       |      | full-wave |       | LIF,    |<------| handshake |<--- ack
+             | nMOS feedback|      | LPF)^2    |     | surround vs via  |      | current   |       | reset   | reset | (clk)     |
+             | pMOS 12/1.2  |      |           |     | nMOS diffusers,  |      |           |       |         |       +-----------+
+             +--------------+      +-----------+     | I_C - I_S        |      +-----------+       +---------+
+                                                     +------------------+
+                                   \____________ core (drawn) ____________/
+```
+
+| block | what it does |
+|---|---|
+| `photoreceptor` | holds the photodiode node at one nMOS Vgs and returns the photocurrent from VDD through a pMOS diode, whose gate `vlog` is the log of the light |
+| `highpass` | a pMOS tau cell low-passes the photocurrent (tau_h about 1 ms); a translinear loop forms I_T = I_b (I_ph / LPF(I_ph))^2, so every light level gives the same response to the same contrast |
+| `lowpass_pair` | the centre tau cell low-passes I_T (tau_c), the surround follows the centre through an nMOS diffuser (tau_s about 0.9 ms) and spreads to the neighbours; an nMOS mirror subtracts, so `iopl` carries I_C - I_S |
+| `rectifier` | holds `iopl` at a fixed voltage and steers either sign of its current into one output mirror |
+| `neuron` | integrates the rectified current (tau_m about 0.1 ms), fires when it crosses the threshold, and holds its membrane empty while `reset` is high and for about 0.33 ms after |
+| `aer_handshake` | synthesisable SystemVerilog controller: synchronises `spike` and `ack`, raises `req` and `reset`, and keeps `reset` high for 16 clocks after `ack` falls |
+
+## Pins
+
+The channel is the subcircuit `channel` in `spice/channel.spice`; the controller is
+`aer_handshake` in `rtl/aer_handshake.sv`.
+
+| pin | direction | description |
+|---|---|---|
+| `pd` | in | photodiode cathode; the photocurrent leaves `pd` towards VSS |
+| `spike` | out | neuron output to the controller (full swing) |
+| `reset` | in | from the controller; high empties and holds the membrane |
+| `sl`, `sr` | inout | surround nodes of the left and right neighbours (leave each on a small capacitor to VDD at an array edge) |
+| `ibias_pr`, `ibtau_h`, `ibout`, `ibtau_c`, `ibsur`, `ibdiff`, `ibias_rect`, `ibtau_m`, `ibthr` | in | bias currents, see below |
+| `vdd`, `vss` | supply | 1.8 V nominal |
+| `clk` | in (controller) | 100 kHz to 10 MHz |
+| `rst_n` | in (controller) | low holds `req` low and `reset` high |
+| `ack` | in (controller) | arbiter acknowledge, asynchronous |
+| `req` | out (controller) | request to the arbiter |
+
+## Bias currents
+
+Each bias is a current into a diode-connected device of the channel. Sunk currents
+are drawn out of the pin, sourced ones pushed into it.
+
+| pin | block | current | direction | sets |
+|---|---|---|---|---|
+| `ibias_pr` | photoreceptor | 4 nA | sunk | amplifier current and loop bandwidth |
+| `ibtau_h` | highpass | 50 pA | sunk | tau_h |
+| `ibout` | highpass | 200 pA | sourced | I_b, the output level |
+| `ibtau_c` | lowpass_pair | 380 pA | sunk | tau_c |
+| `ibsur` | lowpass_pair | 330 pA | sunk | diffuser gate replica |
+| `ibdiff` | lowpass_pair | 150 pA | sourced | diffuser conductance, so tau_s |
+| `ibias_rect` | rectifier | 2 nA | sunk | rectifier amplifier |
+| `ibtau_m` | neuron | 100 pA | sunk | tau_m |
+| `ibthr` | neuron | 90 pA | sourced | threshold; the effective threshold at the rectifier output is about 0.74 of it |
+
+## Operating conditions
+
+| parameter | min | typ | max |
+|---|---|---|---|
+| supply | 1.62 V | 1.8 V | 1.98 V |
+| temperature | 0 C | 25 C | 70 C |
+| mean photocurrent | 100 pA | 1 nA | 10 nA |
+| controller clock | 100 kHz | | 10 MHz |
+| supply ripple for the figures below | | 20 mV peak to peak | |
+
+## Using the channel
+
+Hold `rst_n` low for at least 2 ms after power-up. The controller then holds `reset`
+high, the neuron stays empty and the highpass state settles to the light. After
+`rst_n` rises, the first spike comes only from a change of light.
+
+Each spike gives exactly one request. `req` rises two or three clocks after `spike`,
+`reset` rises with it, and `req` falls two or three clocks after `ack` rises. Once `ack` has
+fallen, `reset` stays high for 16 more clocks and until the spike has fallen. The
+neuron keeps its own refractory time of about 0.33 ms, so the shortest spike interval
+does not depend on your clock. Your arbiter may answer in the same clock period or many
+clock periods later.
+
+The channel answers ON and OFF steps alike, because the rectifier takes the absolute
+value of the centre-minus-surround current. A 20% step at 1 nA gives its first request
+about 0.5 ms after the step; larger steps answer sooner and give two or three spikes.
+
+## Electrical characteristics
+
+Corners are tt (1.8 V, 25 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
+Mismatch is the kit's `tt_mm` section with seeds 1 to 16 at each corner. The filter core
+is simulated from its extracted layout (capacitance only); the photoreceptor, rectifier
+and neuron are schematics with junction areas and estimated wire loads. Each figure
+names where it was simulated and the rows of the sign-off that hold it: "channel,
+extracted core" is the whole channel with the drawn core's extracted netlist,
+"schematic" a block alone, "model and channel" the real-number model against the
+transistors, and the controller's rows come from Icarus and from OpenROAD. Min and max
+take in every corner, mismatch sample and condition of the rows named; typ is tt without
+mismatch. Every figure comes from the sign-off run of CI on a clean clone on commit
+b650f6e (`signoff run signoff/ovaret.toml`, which ended `SIGNOFF PASS`), and the table
+was printed from that run's `spec/values.csv` by `scripts/characteristics.tcl`.
+
+| characteristic | limit | min | typ | max | unit | run (rows) |
+|---|---|---|---|---|---|---|
+| First spike after a 20% step at 1 nA | at most 2 |  | 0.551 |  | ms | channel, extracted core (`latency_20pct`) |
+| First spike after a 30% step at 1 nA | at most 5 | 0.371 | 0.471 | 0.51 | ms | channel, extracted core (`latency_30pct`, `latency_30pct_mismatch`) |
+| Spikes in 10 ms of steady light at 1 nA | at most 0 | 0 | 0 | 0 | spikes | channel, extracted core (`steady_spikes`, `steady_spikes_mismatch`, `steady_spikes_typ`) |
+| Membrane peak over threshold, 30% step | at least 1.3 | 1.39 | 1.55 | 2.14 |  | channel, extracted core (`step30_margin`, `step30_margin_mismatch`) |
+| Centre band-pass peak frequency | 180 to 420 | 299 | 335 | 335 | Hz | channel, extracted core (`center_peak`) |
+| Rectified step peak, largest over smallest, 100 pA to 10 nA | at most 2 | 1.41 | 1.41 | 1.53 |  | channel, extracted core (`adaptation`) |
+| 20 mV ripple at 1 kHz over a 1% contrast | at most 1 | 0.137 | 0.231 | 0.231 |  | channel, extracted core (`ripple_1k`) |
+| 20 mV ripple at 100 kHz over a 1% contrast | at most 1 | 0.473 | 0.473 | 0.597 |  | channel, extracted core (`ripple_100k`) |
+| Centre-minus-surround offset, sigma of 16 samples | at most 3 |  | 1.27 |  | % | extracted core (`core_offset`) |
+| Centre-minus-surround offset, no mismatch | -1 to 1 | -0.815 | -0.147 | -0.147 | % | extracted core (`core_mean_offset`) |
+| Quiescent power at 1 nA | at most 150 |  | 35.9 |  | nW | channel, extracted core (`power`) |
+| Photoreceptor bandwidth at 100 pA | at least 2000 | 2436 | 2445 | 2715 | Hz | schematic (`pr_bandwidth`) |
+| Photoreceptor phase margin, 100 pA to 10 nA | at least 45 | 57.2 | 65.2 | 78.3 | deg | schematic (`pr_stability`) |
+| Centre current for a 20 mV supply rise | at most 0.05 | 0.00969 | 0.0107 | 0.0176 | % | extracted core (`lp_supply_shift`) |
+| Highpass output for a 20 mV supply rise, 100 pA to 10 nA | at most 0.05 | 0.00243 | 0.00334 | 0.0145 | % | extracted core (`hp_supply_shift`) |
+| Requests per spike, controller at 10 MHz | exactly 1 | 1 | 1 | 1 |  | channel, extracted core (`events_per_spike_10mhz`) |
+| Spike count, 10 MHz against 100 kHz clock | at most 1 | 0 | 0 | 0 | spikes | channel, extracted core (`clock_independence`) |
+| Neuron threshold at the rectifier output (fitted) | 50 to 85 | 67 | 67 | 69.6 | pA | schematic (`model_threshold`) |
+| Model against transistors, mean first-spike latency | at most 20 | 4.82 | 8.17 | 16.9 | % | model and channel (`model_agreement`) |
+| Controller mismatches against its reference | at most 0 |  | 0 |  |  | logic, Icarus (`aer_bench`) |
+| Handshakes checked | at least 200 |  | 475 |  |  | logic, Icarus (`aer_bench_coverage`) |
+| Output bits unknown after reset | at most 0 |  | 0 |  |  | logic, Icarus (`aer_reset`) |
+| Routing violations, controller | at most 0 |  | 0 |  |  | OpenROAD, sky130_fd_sc_hd (`aer_route`) |
+| Setup slack at 10 MHz, slow, 5% derate | at least 0 |  | 4.3 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_setup_slow`) |
+| Hold slack, slow, 5% derate | at least 0 |  | 0.646 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_hold_slow`) |
+| Setup slack at 10 MHz, fast, 5% derate | at least 0 |  | 4.82 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_setup_fast`) |
+| Hold slack, fast, 5% derate | at least 0 |  | 0.158 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_hold_fast`) |
+
+The specification also sets stretch goals, which gate nothing. Ripple within 0.25 of a
+1% contrast is met at 1 kHz (0.231 at worst) and missed at 100 kHz (0.473 to 0.597 over
+the corners), and the power is within the 75 nW stretch.
+
+## Typical curves
+
+The centre's response to photocurrent modulation at 1 nA peaks near 300 Hz at every
+corner (`center_ac`, channel with the extracted core).
+
+![Centre response](center_response.png)
+
+A 30% step at 1 nA and tt: the rectified current rises after the band-pass's delay, the
+membrane view (the rectified current low-passed at the membrane's 0.1 ms) crosses the
+threshold, and each spike is answered by one request (`step30`).
+
+![Step response](step_response.png)
+
+First-spike latency against contrast comes from the real-number model, fitted at tt,
+because a sweep of 22 steps would take the transistor channel about half an hour. The model
+agrees with the transistors on the mean latency of ten steps within the figure given
+in the table above.
+
+![Latency against contrast](latency_contrast.png)
+
+A 20% chirp from 2 Hz to 2 kHz over 4 s, also on the model at tt: the channel answers
+up to about 5.5 requests a cycle near 180 Hz, from about 90 Hz to 900 Hz, and is silent
+below 70 Hz and above 1.1 kHz, where the centre's band-pass leaves a 20% contrast under
+the threshold (`make model`, with the parameters that the CI run above fitted at tt).
+Four seconds of the transistor channel would take hours, so this record is the model's
+only.
+
+![Requests per cycle of a chirp](chirp_events.png)
+
+## Noise
+
+The input-referred contrast noise is an estimate from `.noise`, because ngspice's
+devices are silent in transient. The `noise` bench takes the channel at 1 nA from the
+photocurrent to `iopl`, low-passes it at the membrane's 0.1 ms, and integrates the
+device noise from 1 Hz to 100 kHz; the photocurrent's own shot noise (2 q I_ph) is added
+through the same transfer. It divides the total by the response to a 1% contrast at
+300 Hz.
+
+| corner | response to 1% contrast at `iopl` | device noise | photocurrent shot noise | input-referred contrast noise |
+|---|---|---|---|---|
+| tt | 9.93 pA | 3.42 pA rms | 0.43 pA rms | 0.35% rms |
+| slow | 9.64 pA | 3.15 pA rms | 0.41 pA rms | 0.33% rms |
+| fast | 9.86 pA | 3.68 pA rms | 0.43 pA rms | 0.38% rms |
+
+These come from `signoff sim signoff/ovaret.toml noise --corner CORNER` on commit
+b650f6e, with the drawn core's extracted netlist; the sign-off does not run this bench,
+because no row of the specification limits noise. KLU is off in this bench
+(`.options sparse`), because ngspice's KLU solver breaks `.noise`. The device noise is ten
+times the shot noise: the channel's own transistors, not the light, set the floor, at
+about a third of a 1% contrast. The neuron's threshold (about 67 pA at the rectifier
+output) is some twenty times the 3.4 pA rms of device noise at tt, so noise alone should
+give no false spike in steady light. The steady-light rows above count none, but on
+noiseless transients, so they do not show this.
+
+## Photoreceptor
+
+The photoreceptor is a common-source nMOS amplifier on the photodiode node that drives an
+nMOS follower back onto that node, as in the classic adaptive photoreceptor. The pMOS
+sourced from VDD is the output diode that carries the returned photocurrent, and its
+gate is `vlog`. A pMOS feedback device from VDD driven by a single inverting stage would
+close a positive loop. Making it negative would need a second inverting stage and a
+second pole inside a loop that already needs 0.8 pF of compensation at 100 pA. The
+output diode (W/L 12/1.2) stays in weak inversion up to 10 nA, so the log slope holds
+over the light range, and at ss, 1.62 V, 0 C and 10 nA it leaves the follower stack
+0.40 V.
+
+## Model
+
+`model/ovaret_channel.sv` is a real-number SystemVerilog model of the channel for
+system simulation. It runs the same equations as the blocks (the photoreceptor's
+light-dependent pole, the normalised high-pass, the centre and surround low-passes and
+the surround weight, the subtraction, the absolute value, the leaky integrator with its
+threshold and refractory hold) and instantiates the real `aer_handshake`. Its
+parameters come from a file (`+params=FILE`). The `model` bench of the sign-off fits
+them at each corner from short simulations of each block and compares the model with
+the transistor channel on ten steps; `make model` does the same at tt and then runs the
+model's records (the latency sweep and the chirp above).
+
+The fitted parameters are effective ones. The photoreceptor's pole at 1 nA (about
+0.22 ms) also carries the highpass's lag behind `vt`, the membrane's time constant
+(about 0.44 ms) also carries the rectifier's dead zone, and the highpass gain (about 3)
+is measured from `vlog` to the normalised current. Use the model for system timing and
+event rates, and the transistor benches for margins. At tt it gives a mean first-spike
+latency 0.448 ms against 0.488 ms on the transistors; the model is
+faster at every corner, by 8.2% at tt, 4.8% at slow and 16.9% at fast, within the 20%
+of its row (`model`, same CI run).
+
+## Layout
+
+The filter core (`highpass` and `lowpass_pair`) is drawn in Magic by `layout/core.tcl`
+and passes DRC and LVS in `signoff/core.toml`. Every MIM capacitor has its metal 3 plate
+on its own rail, and the capacitance from `iopl` to VDD-domain nets is under 1 fF.
+
+| cell | area | DRC (Magic, KLayout) | LVS |
+|---|---|---|---|
+| `highpass` | 7,533 um2 (102.0 x 73.9 um) | 0, 0 | match |
+| `lowpass_pair` | 14,726 um2 (104.4 x 141.1 um) | 0, 0 | match |
+| `core` | 23,981 um2 (104.4 x 229.7 um) | 0, 0 | match |
+
+The figures come from `signoff run signoff/core.toml` in the same CI run. The
+photoreceptor, rectifier, neuron and controller are not drawn; the controller's
+placement and routing on `sky130_fd_sc_hd` is the OpenROAD flow's (`make aer`).
+
+![Drawn core](core_layout.png)
