@@ -44,7 +44,7 @@ layout: gds
 
 # Figure of the drawn core
 layout_figure: gds
-	$(PYTHON_EXE) scripts/core_figure.py $(BUILD)/layout/core.gds doc/core_layout.png
+	tclsh scripts/core_figure.tcl $(BUILD)/layout/core.gds doc/core_layout.png
 
 # Real-number model
 # The model bench fits the blocks at typical and compares the model with the

@@ -178,7 +178,7 @@ with a pulse source, CI on an earlier commit without the model's bench took 61 m
 | `make test` | the project's tests and the whole sign-off |
 | `make gds` | draws the core in Magic (`layout/core.tcl`) into `build/layout/` |
 | `make layout` | the same, then DRC, LVS and extraction of both leaves and the core with `signoff/core.toml` |
-| `make layout_figure` | the GDS, then `doc/core_layout.png` |
+| `make layout_figure` | the GDS, then `doc/core_layout.png` (flattened in Magic, plotted with gnuplot by `scripts/core_figure.tcl`) |
 | `make model` | the `model` bench at tt into `build/model/`, then the model's records: latency from 20% to 40% contrast and a 4 s chirp (`scripts/model_records.tcl`) |
 | `make aer` | the controller's self-checking bench, its Icarus reset test and its OpenROAD flow |
 | `make datasheet` | the datasheet's curves, from `build/signoff/ovaret/spec` (after `make test` or `make corners`) and `build/model/records` (after `make model`) |
@@ -193,7 +193,7 @@ with a pulse source, CI on an earlier commit without the model's bench took 61 m
 | `benches/` | the ngspice benches named after the figures they print, their shared fixtures, and the controller's SystemVerilog benches |
 | `flow/` | the OpenROAD flow's configuration for `aer_handshake` |
 | `layout/` | `core.tcl`, the Magic script that draws the core |
-| `scripts/` | Tcl: the ripple figure, the open-loop gain bench, the cross-capacitance bench, the crossings, the typical run, the model bench and records, the controller's bench, reset test and flow, the characteristics table and the datasheet's curves; `core_figure.py` draws the layout plot in KLayout |
+| `scripts/` | Tcl: the ripple figure, the open-loop gain bench, the cross-capacitance bench, the crossings, the typical run, the model bench and records, the controller's bench, reset test and flow, the characteristics table, the datasheet's curves and the plot of the drawn core |
 | `signoff/` | the two configurations (`ovaret.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | Tcl tests of the project's own measurements; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `doc/` | the datasheet, design notes, the design review and plots |

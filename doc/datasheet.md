@@ -248,6 +248,7 @@ on its own rail, and the capacitance from `iopl` to VDD-domain nets is under 1 f
 
 The figures come from `signoff run signoff/core.toml` in the same CI run. The
 photoreceptor, rectifier, neuron and controller are not drawn; the controller's
-placement and routing on `sky130_fd_sc_hd` is the OpenROAD flow's (`make aer`).
+placement and routing on `sky130_fd_sc_hd` is the OpenROAD flow's (`make aer`). The plot
+below shows the flattened core's main layers (`make layout_figure`).
 
 ![Drawn core](core_layout.png)
