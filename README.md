@@ -120,9 +120,8 @@ diffuser strip.
 | `core` | 23,981 um2 (104.4 x 229.7 um) | 0, 0 | match |
 
 CI judges DRC, LVS and extraction of the two leaves and the stacked `core`, which
-`signoff/core.toml` lists. The core
-is about six times the 60 x 70 um that the plan estimated; the diffuser strip (81 um) and
-the metal 2 track rows set its size. The capacitance from `iopl` to VDD-domain nets is
+`signoff/core.toml` lists. The core is about six times the 60 x 70 um that the plan
+estimated; the diffuser strip (81 um) and the metal 2 track rows set its size. The capacitance from `iopl` to VDD-domain nets is
 0.42 fF in the extracted low-pass pair (row `iopl_coupling`, limit 1 fF).
 
 ![Drawn core](doc/core_layout.png)
@@ -164,7 +163,10 @@ committed here. It printed:
 `.ci/run` installs what it needs, builds the controller and the core's GDS, runs the
 project's own tests, runs `signoff run` on `signoff/core.toml` and `signoff/ovaret.toml`
 and prints the pending list. On a clean clone with an empty HOME it took 34 minutes
-(2,043 s) on this 8-core machine with nothing else running (commit b650f6e). The 51
+(2,043 s) on this 8-core machine with nothing else running (commit b650f6e). A second
+run, on commit 45c025f, which adds the Tcl plot of the core, took 2,251 s while
+`make model` shared the machine for four minutes, ended `SIGNOFF PASS` for both
+configurations and printed the same characteristics table. The 51
 `step30` runs and the three 10 MHz channel runs of `events10m` take most of it. Every
 bench clocks the controller through smooth 5 ns edges that set no solver breakpoints;
 with a pulse source, CI on an earlier commit without the model's bench took 61 minutes
