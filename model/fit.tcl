@@ -28,11 +28,7 @@ proc fit::read_table {path {columns 0}} {
             error "$path:$number: expected $columns numbers, found '$line'"
         }
         foreach field $fields {
-            if {![string is double -strict $field]
-                    || [catch {expr {abs(double($field)) < 1e300}} finite]
-                    || !$finite} {
-                error "$path:$number: '$field' is not a finite number"
-            }
+            deck::number $field $path:$number
         }
         if {$rows > 0 && [lindex $fields 0] < [lindex $table 0 end]} {
             error "$path:$number: first column runs backwards at [lindex $fields 0]"

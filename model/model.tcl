@@ -134,15 +134,6 @@ endmodule
 }
 }
 
-# Check a number read from a file
-proc model::number {text where} {
-    if {![string is double -strict $text]
-            || [catch {expr {abs(double($text)) < 1e300}} finite] || !$finite} {
-        error "$where: '$text' is not a finite number"
-    }
-    return [expr {double($text)}]
-}
-
 # Read a piecewise-linear stimulus
 proc model::read_stimulus {path} {
     set text [deck::slurp $path]
@@ -158,8 +149,8 @@ proc model::read_stimulus {path} {
         if {[llength $fields] != 2} {
             error "$path:$number: expected a time and a photocurrent, found '[string trim $line]'"
         }
-        set time [number [lindex $fields 0] $path:$number]
-        set current [number [lindex $fields 1] $path:$number]
+        set time [deck::number [lindex $fields 0] $path:$number]
+        set current [deck::number [lindex $fields 1] $path:$number]
         if {$time < 0} {
             error "$path:$number: time $time is negative"
         }
@@ -208,7 +199,7 @@ proc model::compile {rundir} {
 # Run the model on a stimulus and return the request times in s
 proc model::simulate {params stimulus rundir {clock_hz 100e3}} {
     set rundir [file normalize $rundir]
-    set clock_hz [number $clock_hz "clock_hz"]
+    set clock_hz [deck::number $clock_hz "clock_hz"]
     if {$clock_hz <= 0} {
         error "clock_hz must be positive"
     }
@@ -249,12 +240,12 @@ proc model::parse_log {output stop} {
             continue
         }
         if {[regexp {^request (\S+)$} $line -> time]} {
-            lappend requests [number $time "request line"]
+            lappend requests [deck::number $time "request line"]
         } elseif {[regexp {^finished (\S+) (\d+)$} $line -> time total]} {
             if {$finished ne ""} {
                 error "the model run finished twice"
             }
-            set finished [list [number $time "finished line"] $total]
+            set finished [list [deck::number $time "finished line"] $total]
         } else {
             error "the model run printed an unexpected line: '$line'"
         }

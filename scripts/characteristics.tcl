@@ -10,6 +10,8 @@
 # with no mismatch, at the condition named in the list where the row has
 # several. A row that is listed here and missing from the file fails.
 
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
+
 namespace eval characteristics {
     # Row, what it is, typical condition, where it was simulated
     # Rows, what they are, typical condition, where they were simulated.
@@ -50,12 +52,7 @@ namespace eval characteristics {
 proc characteristics::read_limits {paths} {
     set limits [dict create]
     foreach path $paths {
-        if {![file readable $path]} {
-            error "cannot read $path"
-        }
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
+        set text [deck::slurp $path]
         foreach block [lrange [split [string map {"\n\[\[" "\x01"} "\n$text"] \x01] 1 end] {
             if {![string match {spec]]*} $block]} {
                 continue
@@ -87,35 +84,28 @@ proc characteristics::read_limits {paths} {
 
 # Read values.csv into a dictionary of row -> list of {where value unit}
 proc characteristics::read_values {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set header [gets $channel]
+    set lines [split [deck::slurp $path] \n]
+    set header [lindex $lines 0]
     if {$header ne "row,where,value,unit,netlist"} {
-        close $channel
         error "$path: unexpected header '$header'"
     }
     set values [dict create]
     set number 1
-    while {[gets $channel line] >= 0} {
+    foreach line [lrange $lines 1 end] {
         incr number
         if {[string trim $line] eq ""} {
             continue
         }
         # A quoted field may hold commas
         if {![regexp {^([^,]+),("[^"]*"|[^,]*),([^,]+),([^,]*),([^,]*)$} $line -> row where value unit netlist]} {
-            close $channel
             error "$path:$number: unparsed line '$line'"
         }
         set where [string trim $where \"]
         if {![string is double -strict $value]} {
-            close $channel
             error "$path:$number: '$value' is not a number"
         }
         dict lappend values $row [list $where $value $unit]
     }
-    close $channel
     return $values
 }
 

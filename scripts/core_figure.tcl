@@ -8,6 +8,7 @@
 # plot's data are left in build/figure/.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts deck.tcl]
 
 namespace eval figure {
     # Layers drawn, bottom first, with their colours
@@ -56,9 +57,7 @@ proc figure::write_cif {gds cif} {
 # Read the boxes of a flat CIF file
 # Returns a dictionary of layer -> list of {x y width height} in um.
 proc figure::read_boxes {cif} {
-    set channel [open $cif r]
-    set text [read $channel]
-    close $channel
+    set text [deck::slurp $cif]
     if {![regexp {DS \d+ (\d+) (\d+);} $text -> a b]} {
         fail "$cif has no symbol definition"
     }

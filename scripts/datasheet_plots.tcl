@@ -8,6 +8,7 @@
 # doc/latency_contrast.png and doc/chirp_events.png with gnuplot.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts deck.tcl]
 
 proc fail {message} {
     puts stderr "datasheet plots: $message"
@@ -16,29 +17,25 @@ proc fail {message} {
 
 # Check that a data file exists and holds numbers
 proc data_file {path columns} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
+    if {[catch {deck::slurp $path} text]} {
+        fail $text
     }
-    set channel [open $path r]
     set rows 0
-    while {[gets $channel line] >= 0} {
+    foreach line [split $text \n] {
         if {[string match "#*" $line] || [string trim $line] eq ""} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] < $columns} {
-            close $channel
             fail "$path: short line '$line'"
         }
         foreach word [lrange $words 0 [expr {$columns - 1}]] {
             if {![string is double -strict $word]} {
-                close $channel
                 fail "$path: '$word' is not a number"
             }
         }
         incr rows
     }
-    close $channel
     if {$rows < 2} {
         fail "$path holds no data"
     }

@@ -13,6 +13,16 @@ proc deck::slurp {path} {
     return $text
 }
 
+# Check a number read from a file and return it as a double
+# A field that is not a number, or is infinite or NaN, fails with where it was read.
+proc deck::number {text where} {
+    if {![string is double -strict $text]
+            || [catch {expr {abs(double($text)) < 1e300}} finite] || !$finite} {
+        error "$where: '$text' is not a finite number"
+    }
+    return [expr {double($text)}]
+}
+
 # Read a deck, inlining its includes and filling in $ROOT
 # Relative include paths are taken from the project root, as the sign-off tool does.
 proc deck::inline {path root} {

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Ripple figure
 
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
+
 namespace eval ripple {
     variable step 0.5e-6
     variable tau 0.1e-3
@@ -45,11 +47,7 @@ proc ripple::read_samples {path} {
             error "$path:$number: expected a time and a current, found '$line'"
         }
         foreach field $fields {
-            if {![string is double -strict $field]
-                    || [catch {expr {abs(double($field)) < 1e300}} finite]
-                    || !$finite} {
-                error "$path:$number: '$field' is not a finite number"
-            }
+            deck::number $field $path:$number
         }
         lassign $fields time value
         if {[llength $times] > 0 && $time < [lindex $times end]} {
