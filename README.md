@@ -40,7 +40,8 @@ without mismatch.
 Every figure comes from the sign-off run of CI on a clean clone (`signoff run
 signoff/ovaret.toml` and `signoff run signoff/core.toml`) on commit b650f6e, which
 ended `SIGNOFF PASS` for both with nothing on the pending list. Later commits changed
-documents, plots and a comment in the `noise` bench, which the sign-off does not run.
+documents, plots, a comment in the `noise` bench, the plot of the drawn core and the
+scripts' file readers; a clean-clone run of CI on the last of them gave the same table.
 The table was printed from that run's `spec/values.csv` by
 `scripts/characteristics.tcl`, and the datasheet holds the same table. The centre peak of
 the extracted core alone (`core_ac` in `signoff/core.toml`) is 335 Hz at tt and slow and
@@ -163,10 +164,11 @@ committed here. It printed:
 `.ci/run` installs what it needs, builds the controller and the core's GDS, runs the
 project's own tests, runs `signoff run` on `signoff/core.toml` and `signoff/ovaret.toml`
 and prints the pending list. On a clean clone with an empty HOME it took 34 minutes
-(2,043 s) on this 8-core machine with nothing else running (commit b650f6e). A second
-run, on commit 45c025f, which adds the Tcl plot of the core, took 2,251 s while
-`make model` shared the machine for four minutes, ended `SIGNOFF PASS` for both
-configurations and printed the same characteristics table. The 51
+(2,043 s) on this 8-core machine with nothing else running (commit b650f6e). Two later
+runs gave the same verdicts and the same characteristics table: on commit 45c025f,
+which adds the Tcl plot of the core, in 2,251 s while `make model` shared the machine
+for four minutes, and on commit 93b5eae, which shares one number check and one file
+reader among the scripts, in 2,022 s. The 51
 `step30` runs and the three 10 MHz channel runs of `events10m` take most of it. Every
 bench clocks the controller through smooth 5 ns edges that set no solver breakpoints;
 with a pulse source, CI on an earlier commit without the model's bench took 61 minutes
