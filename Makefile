@@ -12,14 +12,25 @@ all: build
 # Handshake controller for ngspice
 # vlnggen names its library after the first .v file and can exit 0 on a
 # failed build, so the old library is removed first and the new one checked.
-build: $(BUILD)/aer_cosim.so
+# The clock gate is the kit's own functional model, read in place as a
+# library so that only the cells the controller uses are built.
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_MODELS := -DFUNCTIONAL -DUNIT_DELAY= --timescale 1ns/1ps \
+	-v $(CELL_VERILOG)/primitives.v -v $(CELL_VERILOG)/sky130_fd_sc_hd.v
+
+build: $(BUILD)/aer_cosim.so $(BUILD)/aer_handshake.spice
 
 $(BUILD)/aer_cosim.so: rtl/aer_cosim.sv rtl/aer_handshake.sv
 	mkdir -p $(BUILD)
 	rm -f $@
 	ln -sf ../rtl/aer_cosim.sv $(BUILD)/aer_cosim.v
-	cd $(BUILD) && ngspice vlnggen -- -j 2 --top-module aer_cosim aer_cosim.v ../rtl/aer_handshake.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	cd $(BUILD) && ngspice vlnggen -- -j 2 --top-module aer_cosim aer_cosim.v ../rtl/aer_handshake.sv $(CELL_MODELS) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@
+
+# Controller as standard-cell transistors
+$(BUILD)/aer_handshake.spice: rtl/aer_handshake.sv scripts/aer_netlist.tcl
+	mkdir -p $(BUILD)
+	tclsh scripts/aer_netlist.tcl $@
 
 # Whole channel at typical
 typ: build

@@ -36,6 +36,12 @@ module aer_bench;
 
   localparam int PRINTED = 20;
 
+  // Spikes forced into the cycle in which the clock gate closes
+  // One in every CLOSING_EVERY returns to idle gets one, at the next offset
+  // into that cycle, in fractions of the clock period.
+  localparam int CLOSING_EVERY = 8;
+  localparam int CLOSING_OFFSETS = 5;
+
   logic clk = 1'b0;
   logic rst_n;
   logic ack = 1'b0;
@@ -56,6 +62,7 @@ module aer_bench;
   int   ack_fall_clock;
   int   spike_fall_clock;
   int   wake_clock;
+  int   idle_clock = -1;
   logic last_rst_n;
   logic last_spike;
   logic last_req;
@@ -73,6 +80,11 @@ module aer_bench;
   int   answers_later = 0;
   int   releases_within = 0;
   int   releases_later = 0;
+  int   edges_passed = 0;
+  int   edges_gated = 0;
+  int   spikes_gated = 0;
+  int   spikes_closing = 0;
+  bit   gate_open = 1'b1;
   bit   finished = 0;
 
   ovaret_channel #(.STEP(STEP)) channel (
@@ -120,6 +132,16 @@ module aer_bench;
     else
       periods = arbiter_uniform(4.0, 30.0);
     return $floor(periods * period()) + 0.5;
+  endfunction
+
+  function automatic real closing_fraction(input int index);
+    case (index % CLOSING_OFFSETS)
+      0:       return 0.1;
+      1:       return 0.3;
+      2:       return 0.7;
+      3:       return 0.9;
+      default: return 0.97;
+    endcase
   endfunction
 
   function automatic string phase_name(input int value);
@@ -289,6 +311,8 @@ module aer_bench;
         phase = PENDING;
         spike_clock = clocks;
         spikes++;
+        if (!gate_open)
+          spikes_gated++;
       end else if (phase != LOST) begin
         mismatch($sformatf("spike rose in the %s phase, not idle", phase_name(phase)));
       end
@@ -363,12 +387,14 @@ module aer_bench;
             mismatch($sformatf("reset fell %0d clocks after ack fell", count));
           handshakes++;
           phase = IDLE;
+          idle_clock = clocks;
         end
         WAKE: begin
           count = clocks - wake_clock;
           if (count < REFRACTORY_CLOCKS)
             mismatch($sformatf("reset fell %0d clocks after rst_n rose", count));
           phase = IDLE;
+          idle_clock = clocks;
         end
         LOST:
           phase = IDLE;
@@ -420,6 +446,56 @@ module aer_bench;
     end
   end
 
+  // Watch the clock gate
+  // The gate's output follows clk without delay, so shortly after each
+  // rising edge of clk it shows whether the gate passed that edge.
+  always @(posedge clk) begin
+    #0.02;
+    gate_open = channel.controller.gated_clk === 1'b1;
+    if (rst_n === 1'b1 && !finished) begin
+      if (gate_open)
+        edges_passed++;
+      else
+        edges_gated++;
+    end
+  end
+
+  // Spike in the cycle in which the gate closes
+  // The model's neuron is held for its refractory time after each reset, so
+  // it never fires within a clock period of the return to idle. The spike is
+  // forced onto the controller's input instead, while the gate has passed
+  // the last edge and its enable is already low, and is released once reset
+  // rises, as the neuron's comparator would be. Every offset lies off the
+  // clock, model and light grids.
+  initial begin : closing
+    int  returns;
+    int  forced;
+    real offset;
+    returns = 0;
+    forced = 0;
+    forever begin
+      @(negedge reset);
+      if (rst_n !== 1'b1)
+        continue;
+      returns++;
+      if (returns % CLOSING_EVERY != 0 || $realtime > (RUN - 10e-3) / NS)
+        continue;
+      offset = closing_fraction(forced) * period();
+      forced++;
+      #(offset);
+      if (rst_n !== 1'b1 || spike !== 1'b0 || phase != IDLE || clocks != idle_clock)
+        continue;
+      if (!gate_open || channel.controller.clock_enable !== 1'b0) begin
+        mismatch("the clock gate did not start to close on the return to idle");
+        continue;
+      end
+      force channel.spike = 1'b1;
+      spikes_closing++;
+      wait (reset === 1'b1);
+      release channel.spike;
+    end
+  end
+
   // Report progress
   initial begin : progress
     string clock;
@@ -448,6 +524,15 @@ module aer_bench;
              answers_later);
     $display("summary: ack fell within one clock period %0d times and later %0d times", releases_within,
              releases_later);
+    $display("summary: the clock gate passed %0d clock edges and held back %0d", edges_passed, edges_gated);
+    $display("summary: %0d spikes arrived while the clock was gated and %0d in the cycle in which the gate closed",
+             spikes_gated, spikes_closing);
+    if (edges_gated == 0)
+      mismatch("the clock gate never held back an edge");
+    if (spikes_gated == 0)
+      mismatch("no spike arrived while the clock was gated");
+    if (spikes_closing == 0)
+      mismatch("no spike arrived in the cycle in which the gate closed");
     $display("failures = %0d", failures);
     $display("handshakes = %0d", handshakes);
     $finish(0);

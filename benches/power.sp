@@ -8,14 +8,22 @@ Iph pd 0 {iph}
 .include benches/channel_fixture.inc
 .include benches/neighbours.inc
 .include benches/aer_harness.inc
+.csparam trst={trst}
 
 .control
-save i(vchannel) v(vdd)
+save i(vchannel) v(vdd) v(reset_a)
 tran 5u 20m 0 2u
 let window = time gt 10m
 let span = 10m
 if vecmax(time) < 19.9m
   echo "error: the transient stopped early"
+  quit 1
+end
+* Check that the controller came up
+let held = (time gt 1m) * (time lt trst - 0.1m)
+let reset_held = vecmin(v(reset_a) + 10 * (1 - held))
+if reset_held < 0.9
+  echo "error: reset is not held while rst_n is low, so the controller did not load"
   quit 1
 end
 * Integrate the supply current over the last 10 ms

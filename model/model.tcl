@@ -1,6 +1,7 @@
 # Channel model runs
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts deck.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts cell_models.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -186,7 +187,7 @@ proc model::compile {rundir} {
 
     set sources [list [file join $rundir model_run.sv] \
         [file join $root model ovaret_channel.sv] [file join $root rtl aer_handshake.sv]]
-    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} output]} {
+    if {[catch {exec iverilog -g2012 {*}[::cellmodels::icarus_arguments] -o $image {*}$sources 2>@1} output]} {
         error "iverilog failed on the model: $output"
     }
     if {![file exists $image]} {

@@ -18,6 +18,8 @@ module aer_handshake (
 
   localparam int REFRACTORY_CLOCKS = 16;
 
+  logic       gated_clk;
+  logic       clock_enable;
   logic [1:0] reset_sync;
   logic       run_n;
   logic [1:0] spike_sync;
@@ -27,10 +29,23 @@ module aer_handshake (
   state_t     state;
   logic [$clog2(REFRACTORY_CLOCKS)-1:0] count;
 
+  // Gate the clock while idle
+  // The clock runs while the spike is high or still in its synchroniser,
+  // outside idle, and until the reset synchroniser has released. The last
+  // term lets a two-state simulator, whose flops start at zero and so in
+  // idle, clock in the reset values while rst_n is held low.
+  assign clock_enable = spike || spike_sync != 2'b00 || state != IDLE || !run_n;
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .GCLK (gated_clk),
+    .GATE (clock_enable),
+    .CLK  (clk)
+  );
+
   // Release reset on a clock edge
   // rst_n asserts at once and is released two clocks later, so that no
   // flop sees its reset removed close to a clock edge.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n)
       reset_sync <= 2'b00;
     else
@@ -40,7 +55,7 @@ module aer_handshake (
   assign run_n = reset_sync[1];
 
   // Synchronise the asynchronous inputs
-  always_ff @(posedge clk or negedge run_n) begin
+  always_ff @(posedge gated_clk or negedge run_n) begin
     if (!run_n) begin
       spike_sync <= 2'b00;
       ack_sync   <= 2'b00;
@@ -57,7 +72,7 @@ module aer_handshake (
   // Under reset the controller sits at the start of the refractory count
   // with reset high, so the neuron stays empty until 16 clocks after the
   // release and until its spike output is low.
-  always_ff @(posedge clk or negedge run_n) begin
+  always_ff @(posedge gated_clk or negedge run_n) begin
     if (!run_n) begin
       state <= REFRACTORY;
       count <= '0;

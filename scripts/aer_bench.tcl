@@ -2,6 +2,7 @@
 # Controller bench
 
 source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] cell_models.tcl]
 
 namespace eval aer_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -57,7 +58,8 @@ proc aer_bench::compile {rundir} {
     set image [file join $rundir aer_bench.vvp]
     file delete $image
     set paths [lmap source $sources {file join $root $source}]
-    if {[catch {exec iverilog -g2012 -o $image {*}$paths 2>@1} output]} {
+    set cells [cellmodels::icarus_arguments]
+    if {[catch {exec iverilog -g2012 -o $image {*}$paths {*}$cells 2>@1} output]} {
         error "iverilog failed: $output"
     }
     if {![file exists $image]} {
@@ -125,7 +127,7 @@ proc aer_bench::main {arguments} {
     file mkdir $rundir
 
     if {[catch {
-        puts "compiling the bench, the model and rtl/aer_handshake.sv"
+        puts "compiling the bench, the model, rtl/aer_handshake.sv and the kit's clock gate"
         set image [compile $rundir]
         puts "running the bench with model/nominal.params"
         flush stdout

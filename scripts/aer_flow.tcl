@@ -98,6 +98,40 @@ proc aerflow::worst_slacks {path corner} {
     return $result
 }
 
+# Count the sinks of the clock tree built on the gated clock
+# TritonCTS must build one tree, on the clock gate's output, with a sink for
+# every flip-flop of the final netlist. A tree on clk itself would leave the
+# gate out of the clock network.
+proc aerflow::gated_clock_sinks {log netlist net} {
+    set trees {}
+    set number 0
+    foreach line [split [deck::slurp $log] \n] {
+        incr number
+        if {![string match {*CTS-0010*} $line]} {
+            continue
+        }
+        if {![regexp {^\[INFO CTS-0010\]\s+Clock net "([^"]+)" has (\d+) sinks\.\s*$} $line -> name sinks]} {
+            error "$log:$number: cannot read '$line'"
+        }
+        lappend trees $name $sinks
+    }
+    if {[llength $trees] != 2} {
+        error "$log: expected one clock tree, found [expr {[llength $trees] / 2}]"
+    }
+    lassign $trees name sinks
+    if {$name ne $net} {
+        error "$log: the clock tree is built on $name, not on $net"
+    }
+    set flops [regexp -all -line {^\s*sky130_fd_sc_hd__df\w+\s} [deck::slurp $netlist]]
+    if {$flops == 0} {
+        error "$netlist: no flip-flop"
+    }
+    if {$sinks != $flops} {
+        error "$log: the tree on $net has $sinks sinks, but $netlist holds $flops flip-flops"
+    }
+    return $sinks
+}
+
 # Locate the flow's folders
 proc aerflow::flow_dirs {work} {
     variable design
@@ -233,6 +267,15 @@ proc aerflow::main {} {
         }
     }
     puts [format "aer_flow: flow finished in %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+
+    # Check that the tree starts at the clock gate
+    set dirs [flow_dirs $work]
+    set cts_log [file join [dict get $dirs logs] 4_1_cts.log]
+    set netlist [file join [dict get $dirs results] 6_final.v]
+    if {[catch {gated_clock_sinks $cts_log $netlist gated_clk} sinks]} {
+        fail $sinks
+    }
+    puts "aer_flow: the clock tree on gated_clk reaches all $sinks flip-flops"
 
     # Time each corner alone
     set results [dict get [flow_dirs $work] results]

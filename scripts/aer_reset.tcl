@@ -2,6 +2,7 @@
 # Controller reset test
 
 source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] cell_models.tcl]
 
 namespace eval aerreset {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -94,9 +95,12 @@ proc aerreset::main {arguments} {
     # Compile the bench and the controller
     # Icarus reports unsupported constructs with 'sorry:' and can still
     # write an image, so those lines fail the build as well.
-    puts "aer_reset: compiling [file tail $rtl]"
+    puts "aer_reset: compiling [file tail $rtl] with the kit's clock gate"
     flush stdout
-    set status [catch {exec iverilog -g2012 -Wall -o $image -s aer_reset_tb $bench $rtl >& $compile_log}]
+    if {[catch {cellmodels::icarus_arguments} cells]} {
+        fail $cells
+    }
+    set status [catch {exec iverilog -g2012 -Wall -o $image -s aer_reset_tb $bench $rtl {*}$cells >& $compile_log}]
     set channel [open $compile_log r]
     set messages [read $channel]
     close $channel

@@ -100,6 +100,32 @@ test timing-unconstrained {INF slack fails} -body {
     fails_on {aerflow::worst_slacks [case aer_timing_unconstrained.rpt] slow} {*no path is constrained}
 } -result {1 1}
 
+puts "reading the clock tree"
+
+test cts-gated {the tree on the gate's output reaches every flip-flop} -body {
+    aerflow::gated_clock_sinks [case aer_cts_gated.log] [case aer_final_flops.v] gated_clk
+} -result 14
+
+test cts-ungated {a tree built on clk fails} -body {
+    fails_on {aerflow::gated_clock_sinks [case aer_cts_ungated.log] [case aer_final_flops.v] gated_clk} {*built on clk, not on gated_clk}
+} -result {1 1}
+
+test cts-count {a tree that misses flip-flops fails} -body {
+    fails_on {aerflow::gated_clock_sinks [case aer_cts_gated.log] [case aer_netlist.v] gated_clk} {*has 14 sinks, but *aer_netlist.v holds 2 flip-flops}
+} -result {1 1}
+
+test cts-garbled {a sink count that is not a number fails} -body {
+    fails_on {aerflow::gated_clock_sinks [case aer_cts_garbled.log] [case aer_final_flops.v] gated_clk} {*aer_cts_garbled.log:10: cannot read*}
+} -result {1 1}
+
+test cts-missing {a missing log fails} -body {
+    fails_on {aerflow::gated_clock_sinks [case aer_cts_none.log] [case aer_final_flops.v] gated_clk} {cannot read *aer_cts_none.log}
+} -result {1 1}
+
+test cts-none {a log without a tree fails} -body {
+    fails_on {aerflow::gated_clock_sinks [case aer_route_clean.log] [case aer_final_flops.v] gated_clk} {*expected one clock tree, found 0}
+} -result {1 1}
+
 puts "collecting the figures of a finished flow"
 
 test figures-all {all five figures come from their own files} -body {

@@ -15,9 +15,9 @@ export ABC_CLOCK_PERIOD_IN_PS = 100000
 
 # Repair both corners
 # The cold libraries are the worst of each pair on the routed controller.
-# ss_n40C_1v60 left 4.30 ns of setup slack against 4.41 ns for
-# ss_100C_1v60, and ff_n40C_1v95 left 0.158 ns of hold slack against
-# 0.172 ns for ff_100C_1v95.
+# ss_n40C_1v60 left 3.85 ns of setup slack against 3.96 ns for
+# ss_100C_1v60, and ff_n40C_1v95 left 0.157 ns of hold slack against
+# 0.170 ns for ff_100C_1v95.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(AER_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(AER_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
