@@ -3,8 +3,10 @@
 * Clock rate and power-up reset
 * A bench that clocks at another rate, or holds rst_n low for another time,
 * sets .param fclk or trst after this include. The last definition wins, so
-* these defaults also hide any value set ahead of the include.
-.param fclk=100k trst=5m
+* these defaults also hide any value set ahead of the include. A bench that
+* starts the clock late sets tclk at a low point of the clock, (k + 3/4) / fclk,
+* and tload to the time of one edge that loads the reset values before it.
+.param fclk=100k trst=5m tclk=0 tload=-1
 
 * Controller
 * The node order follows aer_cosim: in = {clk, rst_n, spike, ack} and
@@ -30,15 +32,16 @@ raer_reset reset_o reset_a 1k
 * Clock
 * A 5 ns edge through 1 kOhm and the 5 fF of a logic input. The edges are
 * tanh-shaped, with about 5 ns from 10% to 90% at any rate, and cross VDD/2 at
-* every whole period from time zero, where the first rising edge loads the
-* controller's reset values (the two-state cosim model sees no falling edge on
-* rst_n at time zero and takes its reset values only on a clock edge). A pulse
+* every whole period from time zero. The second rising edge loads the
+* controller's reset values: the two-state cosim model sees no falling edge on
+* rst_n at time zero and takes its reset values only on a clock edge, and its
+* clock gate, which starts closed, opens at the first falling edge. A pulse
 * source puts four breakpoints in each period, and on a 100 kHz clock those
 * made a step run three times slower; the smooth edge sets none. The
 * controller then sees each edge at the first time point past its crossing,
 * so at most one time step late; every bench keeps its largest step under a
 * quarter of the clock period, so no edge is stepped over.
-Baer_clk clk_s 0 V={vdd/2*(1+tanh(2.2/(2*pi*fclk*5n)*sin(2*pi*fclk*time)))}
+Baer_clk clk_s 0 V={vdd/2*((1+tanh(2.2/(2*pi*fclk*5n)*sin(2*pi*fclk*time)))*u(time-tclk+1n)+tanh(2.2/5n*(time-tload))-tanh(2.2/5n*(time-tload-0.5/fclk)))}
 raer_clk clk_s clk_a 1k
 caer_clk clk_a 0 5f
 

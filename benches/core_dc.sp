@@ -33,7 +33,7 @@ Vcentre drain_c 0 {vdd-0.2}
 .control
 * Take the offset from a long transient, because the tau cells settle in
 * milliseconds and a failed operating point would pass silently.
-save i(vprobe) i(vcentre) v(xcore.xlowpass.vc) v(xcore.xlowpass.vs) v(bpr) v(btauh) v(btauc) v(bsur) v(brect) v(bout) v(bdiff) v(vdd)
+save i(vprobe) i(vcentre) v(xcore.xlowpass.vc) v(xcore.xlowpass.vs) v(xcore.xlowpass.nc) v(xcore.xlowpass.ns) v(bpr) v(btauh) v(btauc) v(bsur) v(brect) v(bout) v(bdiff) v(vdd)
 tran 10u 30m
 let n = length(time)
 let tail = time gt 25m
@@ -73,5 +73,14 @@ let sourced[1] = v(vdd)[last] - v(bdiff)[last]
 let source_headroom_v = vecmin(sourced)
 echo "sink_headroom_v = $&sink_headroom_v"
 echo "source_headroom_v = $&source_headroom_v"
+
+* Drain headroom of the output pair
+* The small output cascodes sit on the centre tau bias, so they set how far
+* below VDD the drains of the output pair stay.
+let drains = vector(2)
+let drains[0] = v(vdd)[last] - v(xcore.xlowpass.nc)[last]
+let drains[1] = v(vdd)[last] - v(xcore.xlowpass.ns)[last]
+let output_headroom_v = vecmin(drains)
+echo "output_headroom_v = $&output_headroom_v"
 .endc
 .end

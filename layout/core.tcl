@@ -527,9 +527,9 @@ set nmos_top $y
 
 # Tau reference, its copies and the state charge current
 set y [expr {$y + 1.5}]
-set y [row reference $x0 $y 4 {ibtau pcas} {ncas tc ibtau vh pcas vdd}]
+set y [row reference $x0 $y 4 {ibtau} {ncas tc ibtau vh pcas vdd}]
 set pmos_bottom [expr {[row_bottom reference] - 0.6}]
-set x [strip reference pfet_01v8 4 $x0 {ncas pcas 0.5 tc}]
+set x [strip reference pfet_01v8 4 $x0 {ncas ibtau 0.5 tc ibtau 0.5 ncas}]
 set x [strip reference pfet_01v8 4 $x {tc ibtau 20 vdd ibtau 20 vh}]
 set x [strip reference pfet_01v8 4 $x {ibtau ibtau 20 vdd}]
 
