@@ -326,8 +326,23 @@ proc characterise::fit_neuron {folder rectifier} {
     set releases [fit::crossings $times $hold $level falling]
 
     # Refractory time from reset rising to the hold letting go
+    # Only a reset that answers a spike counts. The start-up reset lets the
+    # hold go a few nanoseconds after it clears, which would pass for a hold
+    # of the neuron's own timer.
     set holds {}
+    set previous -inf
     foreach rise $resets {
+        set answered 0
+        foreach edge $spikes {
+            if {$edge > $previous && $edge < $rise} {
+                set answered 1
+                break
+            }
+        }
+        set previous $rise
+        if {!$answered} {
+            continue
+        }
         set release {}
         foreach edge $releases {
             if {$edge > $rise} {
