@@ -1,11 +1,4 @@
 # Drawn core figure
-#
-# Usage: tclsh scripts/core_figure.tcl ?GDS? ?PNG?
-#
-# Flattens the core from its GDS in Magic, writes it as CIF, reads the boxes
-# of the layers that tell the structure apart and plots them with gnuplot.
-# Defaults: build/layout/core.gds and doc/core_layout.png. The CIF and the
-# plot's data are left in build/figure/.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts deck.tcl]
@@ -126,6 +119,15 @@ proc figure::plot {boxes dir png} {
     puts [format "core figure: %.1f x %.1f um, wrote %s" $width $height $png]
 }
 
+if {[llength $argv] > 2} {
+    puts stderr {usage: tclsh scripts/core_figure.tcl ?GDS? ?PNG?
+
+Flattens the core from its GDS in Magic, writes it as CIF, reads the boxes
+of the layers that tell the structure apart and plots them with gnuplot.
+Defaults: build/layout/core.gds and doc/core_layout.png. The CIF and the
+plot's data are left in build/figure/.}
+    exit 1
+}
 set gds [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build layout core.gds]}]
 set png [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root doc core_layout.png]}]
 if {![file readable $gds]} {

@@ -1,16 +1,15 @@
 # Cross-domain capacitance of one net
-#
-# Usage: tclsh scripts/cross_capacitance.tcl CELL NET FIGURE OWN_NETS
-#
-# Sums every capacitor of subcircuit CELL in $SIGNOFF_NETLIST (an extracted
-# netlist) between NET and any net that is not in the comma-separated list
-# OWN_NETS of its own domain, and prints FIGURE in fF. MIM capacitors count
-# by their drawn area and perimeter.
 
 namespace eval crosscap {
     variable mim_area_ff 2.0
     variable mim_perimeter_ff 0.19
     variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    variable usage {usage: tclsh scripts/cross_capacitance.tcl CELL NET FIGURE OWN_NETS
+
+Sums every capacitor of subcircuit CELL in $SIGNOFF_NETLIST (an extracted
+netlist) between NET and any net that is not in the comma-separated list
+OWN_NETS of its own domain, and prints FIGURE in fF. MIM capacitors count
+by their drawn area and perimeter.}
 }
 
 # Read a SPICE number with an optional scale suffix
@@ -121,8 +120,9 @@ proc crosscap::measure {netlist cell net own} {
 }
 
 proc crosscap::main {argv} {
+    variable usage
     if {[llength $argv] != 4} {
-        error "usage: cross_capacitance.tcl CELL NET FIGURE OWN_NETS"
+        error $usage
     }
     lassign $argv cell net figure own
     if {![info exists ::env(SIGNOFF_NETLIST)]} {

@@ -1,11 +1,4 @@
 # Datasheet curves
-#
-# Usage: tclsh scripts/datasheet_plots.tcl SPEC_DIR RECORDS_DIR
-#
-# SPEC_DIR is the spec folder of a sign-off run of signoff/ovaret.toml (the
-# benches' own output), RECORDS_DIR the output of scripts/model_records.tcl.
-# Writes doc/center_response.png, doc/step_response.png,
-# doc/latency_contrast.png and doc/chirp_events.png with gnuplot.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts deck.tcl]
@@ -58,7 +51,12 @@ proc gnuplot {name script} {
 }
 
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh scripts/datasheet_plots.tcl SPEC_DIR RECORDS_DIR"
+    puts stderr {usage: tclsh scripts/datasheet_plots.tcl SPEC_DIR RECORDS_DIR
+
+SPEC_DIR is the spec folder of a sign-off run of signoff/ovaret.toml (the
+benches' own output), RECORDS_DIR the output of scripts/model_records.tcl.
+Writes doc/center_response.png, doc/step_response.png,
+doc/latency_contrast.png and doc/chirp_events.png with gnuplot.}
     exit 1
 }
 lassign $argv spec records

@@ -1,21 +1,20 @@
 # Open-loop gain bench
-#
-# Usage: tclsh scripts/loop_gain.tcl TEMPLATE DEVICE TERMINAL
-#
-# The loop is opened at one terminal (d, g, s or b) of one device of the cell
-# netlist that the sign-off tool hands over in $SIGNOFF_NETLIST. DEVICE is an
-# instance name, or the device's drain, gate and source nets as D:G:S, which
-# also finds it in an extracted netlist, where devices are renumbered and may
-# be drawn as several parallel units; every unit is then opened. That terminal
-# moves to a new node named after the old one with the suffix _open, and the
-# template deck closes the loop again for DC through a large inductor and
-# drives the opened node through a large capacitor. In the template, @NODE@
-# stands for the original node and @OPEN@ for the opened one.
 
 source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval loopgain {
     variable terminals {d 1 g 2 s 3 b 4}
+    variable usage {usage: tclsh scripts/loop_gain.tcl TEMPLATE DEVICE TERMINAL
+
+Opens the loop at one terminal (d, g, s or b) of one device of the cell
+netlist in $SIGNOFF_NETLIST. DEVICE is an instance name, or the device's
+drain, gate and source nets as D:G:S, which also finds it in an extracted
+netlist, where devices are renumbered and may be drawn as several parallel
+units; every unit is then opened. That terminal moves to a new node named
+after the old one with the suffix _open, and the template deck closes the
+loop again for DC through a large inductor and drives the opened node through
+a large capacitor. In the template, @NODE@ stands for the original node and
+@OPEN@ for the opened one.}
 }
 
 # Join SPICE continuation lines
@@ -131,8 +130,9 @@ proc loopgain::figures {log} {
 }
 
 proc loopgain::main {argv} {
+    variable usage
     if {[llength $argv] != 3} {
-        error "usage: loop_gain.tcl TEMPLATE DEVICE TERMINAL"
+        error $usage
     }
     lassign $argv template device terminal
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {

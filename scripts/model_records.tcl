@@ -1,11 +1,4 @@
 # Model records too long for CI
-#
-# Usage: tclsh scripts/model_records.tcl PARAMS OUTDIR
-#
-# Runs the real-number model with the parameters in PARAMS (a file that the
-# model bench fitted at one corner) on a contrast sweep of first-spike latency
-# and on a long chirp, and writes latency_sweep.dat and chirp_events.dat into
-# OUTDIR. Every figure here is the model's, not the transistors'.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
@@ -15,6 +8,12 @@ namespace eval records {
     variable start 3e-3
     variable window 4e-3
     variable edge 10e-6
+    variable usage {usage: tclsh scripts/model_records.tcl PARAMS OUTDIR
+
+Runs the real-number model with the parameters in PARAMS (a file that the
+model bench fitted at one corner) on a contrast sweep of first-spike latency
+and on a long chirp, and writes latency_sweep.dat and chirp_events.dat into
+OUTDIR. Every figure written is the model's, not the transistors'.}
 }
 
 # Write a stimulus file from a flat list of time and current
@@ -117,7 +116,7 @@ proc records::main {params out} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/model_records.tcl PARAMS OUTDIR"
+        puts stderr $records::usage
         exit 1
     }
     if {[catch {records::main {*}$argv} message]} {
