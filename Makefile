@@ -5,7 +5,7 @@ CONFIG := signoff/ovaret.toml
 CORE_CONFIG := signoff/core.toml
 BUILD := build
 
-.PHONY: all build gds typ corners layout layout_figure model aer datasheet test signoff clean
+.PHONY: all build gds typ plots corners layout layout_figure model aer datasheet tables check test clean
 
 all: build
 
@@ -35,6 +35,10 @@ $(BUILD)/aer_handshake.spice: rtl/aer_handshake.sv scripts/aer_netlist.tcl
 # Whole channel at typical
 typ: build
 	tclsh scripts/run_typ.tcl
+
+# Committed plots of the typical run and the drawn core
+plots: typ layout_figure
+	cp $(BUILD)/typ/typ_waves.png doc/typ_waves.png
 
 # Corners, mismatch, loops and supply injection
 corners: build gds
@@ -75,6 +79,14 @@ aer:
 # Datasheet curves from the last sign-off run and the model records
 datasheet:
 	tclsh scripts/datasheet_plots.tcl $(BUILD)/signoff/ovaret/spec $(MODEL_RUN)/records
+
+# Characteristics table of the last sign-off run, into the README and the datasheet
+tables:
+	tclsh scripts/characteristics.tcl $(BUILD)/signoff/ovaret/spec README.md doc/datasheet.md
+
+# Project tests alone
+check: build gds
+	tclsh tests/all.tcl
 
 # Project tests and the whole sign-off of each configuration
 test: build gds

@@ -1,19 +1,20 @@
 # Electrical characteristics table
-#
-# Usage: tclsh scripts/characteristics.tcl SPEC_DIR
-#
-# Reads spec/values.csv of a sign-off run of signoff/ovaret.toml and prints,
-# for each row listed below, its limit from the configuration (the locked
-# limits and the project's rows), and the least, the typical and the greatest value
-# over the corners, the mismatch samples and the conditions of the row, as a
-# Markdown table for the datasheet and the README. Typical is the value at tt
-# with no mismatch, at the condition named in the list where the row has
-# several. A row that is listed here and missing from the file fails.
 
 source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 namespace eval characteristics {
-    # Row, what it is, typical condition, where it was simulated
+    variable usage {usage: tclsh scripts/characteristics.tcl SPEC_DIR ?DOCUMENT ...?
+
+Reads spec/values.csv of a sign-off run of signoff/ovaret.toml and prints,
+for each row that this script lists, its limit from the configuration (the
+locked limits and the project's rows), and the least, the typical and the
+greatest value over the corners, the mismatch samples and the conditions of
+the row, as a Markdown table for the datasheet and the README. Typical is the
+value at tt with no mismatch, at the condition named in the list where the row
+has several. A listed row that is missing from the file fails. Given
+documents, it writes the table into each between the lines
+"<!-- begin characteristics -->" and "<!-- end characteristics -->" instead.}
+
     # Rows, what they are, typical condition, where they were simulated.
     # The first row named gives the typical value; min and max take in all.
     variable rows {
@@ -27,7 +28,12 @@ namespace eval characteristics {
         {{ripple_100k}                                    "20 mV ripple at 100 kHz over a 1% contrast"          {}     "channel, extracted core"}
         {{core_offset}                                    "Centre-minus-surround offset, sigma of 16 samples"   {}     "extracted core"}
         {{core_mean_offset}                               "Centre-minus-surround offset, no mismatch"           {}     "extracted core"}
-        {{power}                                          "Quiescent power at 1 nA"                             {}     "channel, extracted core"}
+        {{power}                                          "Quiescent power at 1 nA, controller at 100 kHz"      {}     "channel, extracted core, controller's cells"}
+        {{powerup_settling}                               "vt within 1 mV after a ramp from 0 V"                tramp=10u "channel, extracted core"}
+        {{powerup_surround_settling}                      "Surround within 1 mV after a ramp from 0 V"          tramp=10u "channel, extracted core"}
+        {{powerup_steady_spikes}                          "Spikes in 10 ms after a 50 ms rst_n hold from 0 V"   tramp=10u "channel, extracted core"}
+        {{powerup_latency}                                "First spike after a 30% step, after power-up"        tramp=10u "channel, extracted core"}
+        {{output_pair_headroom}                           "Output pair source-drain voltage at 1 nA"            {}     "extracted core"}
         {{pr_bandwidth}                                   "Photoreceptor bandwidth at 100 pA"                   iph=100p "schematic"}
         {{pr_stability}                                   "Photoreceptor phase margin, 100 pA to 10 nA"         iph=1n "schematic"}
         {{lp_supply_shift}                                "Centre current for a 20 mV supply rise"              {}     "extracted core"}
@@ -167,16 +173,48 @@ proc characteristics::table {values limits} {
     return [join $lines \n]
 }
 
+# Replace the lines between a document's begin and end markers
+proc characteristics::splice {text name table} {
+    set begin "<!-- begin $name -->"
+    set end "<!-- end $name -->"
+    set lines [split $text \n]
+    set first [lsearch -all -exact $lines $begin]
+    set last [lsearch -all -exact $lines $end]
+    if {[llength $first] != 1 || [llength $last] != 1} {
+        error "expected one '$begin' and one '$end' line, found [llength $first] and [llength $last]"
+    }
+    if {$last < $first} {
+        error "'$end' comes before '$begin'"
+    }
+    return [join [concat [lrange $lines 0 $first] [split $table \n] [lrange $lines $last end]] \n]
+}
+
+# Write the table into each document
+proc characteristics::write_into {documents table} {
+    foreach path $documents {
+        set text [splice [deck::slurp $path] characteristics $table]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        puts "characteristics: wrote the table into $path"
+    }
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh scripts/characteristics.tcl SPEC_DIR"
+    if {[llength $argv] < 1} {
+        puts stderr $characteristics::usage
         exit 1
     }
     set root [file dirname [file dirname [file normalize [info script]]]]
     set configurations [list [file join $root signoff ovaret.limits.toml] [file join $root signoff ovaret.toml]]
     if {[catch {
         set values [characteristics::read_values [file join [lindex $argv 0] values.csv]]
-        puts [characteristics::table $values [characteristics::read_limits $configurations]]
+        set table [characteristics::table $values [characteristics::read_limits $configurations]]
+        if {[llength $argv] == 1} {
+            puts $table
+        } else {
+            characteristics::write_into [lrange $argv 1 end] $table
+        }
     } message]} {
         puts stderr "characteristics: $message"
         exit 1

@@ -134,12 +134,12 @@ foreach row $rows {
 
 # Plot the main waveforms
 if {[auto_execok gnuplot] eq ""} {
-    fail "gnuplot is not installed, so doc/typ_waves.png was not made"
+    fail "gnuplot is not installed, so no plot was made"
 }
 set plot [file join $run typ_waves.gp]
 set channel [open $plot w]
 puts $channel "set terminal pngcairo size 900,600 font ',10'"
-puts $channel "set output '[file join $root doc typ_waves.png]'"
+puts $channel "set output '[file join $run typ_waves.png]'"
 puts $channel "set multiplot layout 3,1 title 'Ovaret channel at tt, 1.8 V, 25 C: steps and a chirp'"
 puts $channel "set xrange \[0:95\]"
 puts $channel "set ylabel 'VDD - vlog (V)'"
@@ -155,4 +155,4 @@ if {[catch {exec gnuplot $plot 2>@1} message]} {
     fail "gnuplot failed: $message"
 }
 puts ""
-puts "waveforms: doc/typ_waves.png"
+puts "waveforms: [file join $run typ_waves.png]"

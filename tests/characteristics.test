@@ -81,6 +81,29 @@ test missing-file {a missing file fails} -body {
     characteristics::read_values [file join $cases no_such_values.csv]
 } -returnCodes error -match glob -result {cannot read *no_such_values.csv}
 
+test splice {the table replaces what stands between the markers} -body {
+    set text "intro\n<!-- begin characteristics -->\nold 1\nold 2\n<!-- end characteristics -->\nafter"
+    characteristics::splice $text characteristics "| a |\n| b |"
+} -result "intro\n<!-- begin characteristics -->\n| a |\n| b |\n<!-- end characteristics -->\nafter"
+
+test splice-empty {an empty block between the markers is filled} -body {
+    set text "<!-- begin characteristics -->\n<!-- end characteristics -->"
+    characteristics::splice $text characteristics "| a |"
+} -result "<!-- begin characteristics -->\n| a |\n<!-- end characteristics -->"
+
+test splice-no-marker {a document without the markers fails} -body {
+    characteristics::splice "no table here" characteristics "| a |"
+} -returnCodes error -match glob -result {expected one *, found 0 and 0}
+
+test splice-twice {a document with two blocks fails} -body {
+    set block "<!-- begin characteristics -->\n<!-- end characteristics -->"
+    characteristics::splice "$block\n$block" characteristics "| a |"
+} -returnCodes error -match glob -result {expected one *, found 2 and 2}
+
+test splice-order {an end marker before the begin marker fails} -body {
+    characteristics::splice "<!-- end characteristics -->\n<!-- begin characteristics -->" characteristics "| a |"
+} -returnCodes error -result {'<!-- end characteristics -->' comes before '<!-- begin characteristics -->'}
+
 # Report
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
