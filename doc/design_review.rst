@@ -88,8 +88,10 @@ Findings on the plan
    * - 11
      - The high-pass needs about 3 tau_h after power-up before its state settles.
      - minor
-     - ``rst_n`` low for 5 ms before the 10 ms steady window.
-     - ``step20``, ``step30``.
+     - The step benches start from the operating point and hold ``rst_n`` low for 2 ms
+       before the 10 ms steady window (case 35). From a dead supply the hold is 50 ms
+       (cases 39 and 40).
+     - ``step20``, ``step30`` (``state_drift_mv``); ``powerup``.
 
 Cases from the second review
 ----------------------------
@@ -204,10 +206,12 @@ Review of the changes
      - The output-pair cascodes on the centre tau bias leave too little drain voltage on
        the output pair, and the small cascodes add offset.
      - serious
-     - None yet: the tau bias diode is W/L 1/30, which leaves 154 mV on the output
-       devices at tt, and the offset sigma stays under the limit (2.15% tt, 2.36% slow).
-       The drain voltages at the corners are not printed yet.
-     - ``core_offset``.
+     - None needed: the tau bias diode is W/L 1/30. On the extracted core under steady
+       1 nA light the output devices keep 173 mV of source-drain voltage at tt, 151 mV at
+       slow and 187 mV at fast (6.4 U_T at 0 C), and the offset sigma stays under the
+       limit (1.27% at tt).
+     - ``core_dc`` prints ``output_headroom_v``, held by the row ``output_pair_headroom``
+       (at least 0.12 V, every corner); ``core_offset``.
    * - 21
      - Each tau cell adds uncascoded domain crossings; their drain conductance and the
        capacitance mirrored onto the state nodes turn supply edges into state error.

@@ -158,11 +158,13 @@ device's drain conductance over its current times its change of drain voltage:
 
 The state's crossings move I_T against the output's, so the total was a difference of
 two sums near 0.4%, and with the contrast gain of 2 the state's sum would count twice.
-Every crossing now has a cascode: pMOS 1/1 devices biased from a second diode under
-the tau reference (the `ibtau` port sits one Vsg below `ptau`), and nMOS 1/1 devices
+Every crossing then got a cascode: pMOS 1/1 devices biased from a second diode under
+the tau reference (the `ibtau` port sat one Vsg below `ptau`), and nMOS 1/1 devices
 biased from a diode stacked on the nMOS tau reference. Each cascode cuts its device's
-share by its own gain of a few hundred, and `hp_supply` now reads at most 0.0012% over
-the corners and light levels.
+share by its own gain of a few hundred, and `hp_supply` read at most 0.0012% over the
+corners and light levels. The pMOS cascodes are now biased from a long diode of their
+own ("Cascode bias below VSS" and "Highpass supply shift at 10 nA, fast" below), and the
+tau copy's cascode from the tau reference ("Highpass bias that rested with no current").
 
 ## Contrast gain of 2 loaded the photoreceptor
 
@@ -333,7 +335,8 @@ The extracted `iopl` coupling to VDD-domain nets is 0.42 fF (`nc` 0.21, `vdd` 0.
 centre peak of the extracted core alone (`core_ac`) is 335 Hz at tt and slow and 299 Hz
 at fast, from `signoff run signoff/core.toml`.
 
-The core is still about five times the planned 60 x 70 um. The diffuser chain is one
+The core of that redraw was about five times the planned 60 x 70 um; with the
+diffuser gate's 1 pF it is now about six times (23,908 um2). The diffuser chain is one
 strip of 81 um, which sets the low-pass pair's width, and the mirror and sink rows
 carry no capacitor because no VDD plate may cover an `iopl` track.
 
@@ -523,3 +526,51 @@ controller's smoke test went from 10 us to 2 us steps. With this clock `events10
 759 s at tt (227,000 points at 10 MHz), against 1,005 s before, `neuron_clock` 142 s and
 `power` 109 s (35.9 nW against 35.2 nW before, with its step now capped), every row still met, so the three rows of `events10m` now run at every
 corner.
+
+## Highpass bias that rested with no current
+
+From a dead supply the highpass never started. In plain decks of the photoreceptor,
+core, rectifier and neuron (schematic core, neighbour ports on 100 fF to VDD, the
+neuron held in reset), with VDD and every bias current ramped from 0 V in 10 us or
+1 ms and every node at 0 V, `pcas` stayed at 1.78 V, `ntau` at a few millivolts and
+`vt` 6 mV below VDD for the whole 50 ms at tt and at slow. At fast, junction leakage
+pulled `pcas` down slowly and `vt` settled only after 41 ms. With the bias currents on
+from the start instead of ramping, the result was the same.
+
+The cascode above the tau copy (`XMctc`) took its gate from `pcas`, and the `pcas`
+sink is biased from `ntau` and `ncas`, which that cascode feeds. The loop therefore had
+a state with no current in it, and `XCpb` lifts `pcas` with the supply, which selects
+that state. The cascode now takes its gate from the tau reference, as in the low-pass
+pair, and is two fingers of W/L 8 so that the copy keeps 0.16 to 0.20 V over the
+corners (0.17 V at tt, extracted core). Nothing in the
+bias then depends on itself. The same decks then started at every corner with both
+ramps, `vt` settling within 1 mV in 14 to 22 ms, and `hp_supply_shift` still reads at
+most 0.014%.
+
+The other blocks were checked for a state with no current by reading every bias
+network, and the `powerup` bench confirms each at the three corners. The photoreceptor's
+load, the rectifier's tail, input level and gate shift, and every tau copy, cascode bias
+and replica of the low-pass pair and the neuron take their gate from a diode fed by a
+bench current. The neuron's `pc` diode is fed by a copy of `ntau`, which is fed from
+`ibtau` alone. The amplifier loops of the photoreceptor and the rectifier have no state
+without current, because their biases are fixed from outside the loop. The neuron's
+hold latch is forced by `reset`, which the controller holds high while `rst_n` is low.
+
+A start-up device was also tried on the schematic. A pMOS from `ibtau`, its gate on a
+node held at VSS by a MIM capacitor and pulled to VDD by a copy of the tau current,
+pulls the reference down at power-up and lets go once the copy runs. Dumping its
+current into VSS, `ntau` or `ncas` brought `vt` to within 1 mV in 5 to 13 ms, but the
+surround (next note) still set the hold, and with the current dumped into `ncas` the
+highpass stayed dead at slow with the 10 us ramp. It was not kept.
+
+## Power-up hold set by the surround
+
+After the highpass is mended, the slowest node at power-up is the surround state `vs`.
+Its 5.4 pF returns to VDD, so it starts at VDD, and it can only come down through the
+vertical diffuser, which passes about its bias current (150 pA) while `vs` is far above
+`vc`: about 28 V/s for 0.7 to 0.9 V. The `powerup` bench on the extracted core reads
+`vs` within 1 mV of its level after 25 ms at tt, 28 ms at fast and 44 ms at slow, with
+either ramp, and `vt` within 1 mV after 14 to 25 ms. The 50 pA tau reference of the
+highpass, which slews about 1.4 pF of gate down from VDD, takes about 10 ms of that.
+The `rst_n` hold is therefore 50 ms from the start of the ramp. A larger `ibdiff`
+shortens it in proportion, at the cost of tau_s.
