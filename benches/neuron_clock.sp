@@ -30,9 +30,11 @@ foreach clock 10meg 100k
   if $clock = 10meg
     alterparam fclk=10meg
     let tstep = 20n
+    let loaded = 0.1u
   else
     alterparam fclk=100k
     let tstep = 1u
+    let loaded = 10u
   end
   reset
   tran $&tstep $&tstop
@@ -40,9 +42,11 @@ foreach clock 10meg 100k
   echo "points_$clock = $&points"
 
   * Check that the controller came up
+  * Its clock gate starts closed, so the reset values load on the second
+  * rising edge, one period in.
   let n = length(time)
-  let early = time lt 15u
-  let reset_early = vecmin(v(reset_a) + 10 * (1 - early) + 10 * (time lt 1u))
+  let early = (time gt loaded + 1u) * (time lt 15u)
+  let reset_early = vecmin(v(reset_a) + 10 * (1 - early))
   if reset_early < 0.9
     echo "error: reset is not held while rst_n is low, so the controller did not load"
     quit 1
