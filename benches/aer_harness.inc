@@ -3,10 +3,17 @@
 * Clock rate and power-up reset
 * A bench that clocks at another rate, or holds rst_n low for another time,
 * sets .param fclk or trst after this include. The last definition wins, so
-* these defaults also hide any value set ahead of the include. A bench that
-* starts the clock late sets tclk at a low point of the clock, (k + 3/4) / fclk,
-* and tload to the time of one edge that loads the reset values before it.
-.param fclk=100k trst=5m tclk=0 tload=-1
+* these defaults also hide any value set ahead of the include.
+.param fclk=100k trst=5m
+
+* Start of the clock
+* The clock starts 100 us before the release, at a low point of its wave,
+* (k + 3/4) / fclk, because its edges cost the solver time steps while rst_n
+* holds everything still. One edge at tload first loads the controller's reset
+* values, which silicon takes from the rst_n level alone. A bench whose release
+* comes sooner clocks from time zero with no extra edge.
+.param tclk={(floor((trst-100u)*fclk)+0.75)/fclk}
+.param tload={tclk > 0 ? 1u : -1}
 
 * Controller
 * The node order follows aer_cosim: in = {clk, rst_n, spike, ack} and
@@ -32,10 +39,11 @@ raer_reset reset_o reset_a 1k
 * Clock
 * A 5 ns edge through 1 kOhm and the 5 fF of a logic input. The edges are
 * tanh-shaped, with about 5 ns from 10% to 90% at any rate, and cross VDD/2 at
-* every whole period from time zero. The second rising edge loads the
-* controller's reset values: the two-state cosim model sees no falling edge on
-* rst_n at time zero and takes its reset values only on a clock edge, and its
-* clock gate, which starts closed, opens at the first falling edge. A pulse
+* every whole period from time zero. Clocked from time zero, the second rising
+* edge loads the controller's reset values: the two-state cosim model sees no
+* falling edge on rst_n at time zero and takes its reset values only on a clock
+* edge, and its clock gate, which starts closed, opens at the first falling
+* edge. A pulse
 * source puts four breakpoints in each period, and on a 100 kHz clock those
 * made a step run three times slower; the smooth edge sets none. The
 * controller then sees each edge at the first time point past its crossing,

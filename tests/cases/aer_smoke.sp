@@ -6,6 +6,9 @@ Handshake controller smoke test
 
 .include benches/aer_harness.inc
 
+* Clock from time zero, through the whole power-up reset
+.param tclk=0
+
 * Spikes
 * The first pulse falls inside the power-up reset and must be ignored. Every
 * edge sits off the clock edges, to keep the counts in clock periods clear.
