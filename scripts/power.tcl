@@ -9,15 +9,17 @@ namespace eval power {
     # Clock of the channel benches
     variable bench_clock 100e3
 
-    # Controller runs: name, clock, spike level
+    # Controller runs: name, clock, spike level, step halved
     # Idle with no spike, the gate holds every edge back. With the spike held
     # high from the start, the controller stays in its refractory state and
-    # the gate passes every edge.
+    # the gate passes every edge. The run that enters the power figure is
+    # also made at twice the step; the others agreed within 0.4% and take the
+    # fine step alone, to save CI time.
     variable runs {
-        gated_100k    100e3 0
-        ungated_100k  100e3 1
-        gated_10meg   10e6  0
-        ungated_10meg 10e6  1
+        gated_100k    100e3 0 1
+        ungated_100k  100e3 1 0
+        gated_10meg   10e6  0 0
+        ungated_10meg 10e6  1 0
     }
 
     # Start-up clock and the release of rst_n, between two rising edges
@@ -568,17 +570,26 @@ proc power::main {} {
     write_channel [file join $dir channel.sp]
     write_controller [file join $dir leakage.sp] [file join $dir leakage.dat] 0 0 [expr {2 * $step}]
     set names {channel leakage}
-    foreach {name clock spike} $runs {
+    foreach {name clock spike halved} $runs {
         foreach {label size} $sizes {
+            if {$label eq "double" && !$halved} {
+                continue
+            }
             write_controller [file join $dir ${name}_$label.sp] [file join $dir ${name}_$label.dat] $clock $spike $size
             lappend names ${name}_$label
         }
     }
 
     # Run them
-    set labels [lmap {name clock spike} $runs {set name}]
-    puts [format "power at %s: the channel over 20 ms, the controller's leakage, and its %s runs at %.2f and %.2f ns steps across the edges, %d at a time" \
-        $corner [join $labels {, }] [expr {2 * $step * 1e9}] [expr {$step * 1e9}] $jobs]
+    set labels [lmap {name clock spike halved} $runs {set name}]
+    set checked {}
+    foreach {name clock spike halved} $runs {
+        if {$halved} {
+            lappend checked $name
+        }
+    }
+    puts [format "power at %s: the channel over 20 ms, the controller's leakage, and its %s runs at %.2f ns steps across the edges (%s also at %.2f ns), %d at a time" \
+        $corner [join $labels {, }] [expr {$step * 1e9}] [join $checked {, }] [expr {2 * $step * 1e9}] $jobs]
     flush stdout
     simulate $dir $names
 
@@ -586,8 +597,11 @@ proc power::main {} {
     set channel_w [expr {1e-9 * [read_figure [deck::slurp [file join $dir channel.log]] quiescent_nw]}]
     set leakage_w [leakage $dir leakage [expr {2 * $step}]]
     set energies [dict create]
-    foreach {name clock spike} $runs {
+    foreach {name clock spike halved} $runs {
         foreach {label size} $sizes {
+            if {$label eq "double" && !$halved} {
+                continue
+            }
             dict set energies $name $label [controller_energy $dir ${name}_$label $clock $spike $size $leakage_w]
         }
     }
@@ -595,7 +609,7 @@ proc power::main {} {
     # Check the step and print the controller's figures
     set failed {}
     puts [format "power at %s: %-14s %10s %10s %8s" $corner "energy, fJ" "[format %.2f [expr {2 * $step * 1e9}]] ns" "[format %.2f [expr {$step * 1e9}]] ns" change]
-    foreach {name clock spike} $runs {
+    foreach name $checked {
         set coarse [dict get $energies $name double]
         set fine [dict get $energies $name single]
         set change [change_pct $coarse $fine]
@@ -604,10 +618,12 @@ proc power::main {} {
             lappend failed $name
         }
     }
-    foreach {name clock spike} $runs {
+    foreach {name clock spike halved} $runs {
         set fine [dict get $energies $name single]
         puts [format "controller_energy_%s_fj = %.4f" $name [expr {$fine * 1e15}]]
-        puts [format "controller_energy_%s_double_step_fj = %.4f" $name [expr {[dict get $energies $name double] * 1e15}]]
+        if {$halved} {
+            puts [format "controller_energy_%s_double_step_fj = %.4f" $name [expr {[dict get $energies $name double] * 1e15}]]
+        }
         puts [format "controller_%s_nw = %.4f" $name [expr {1e9 * ($fine * $clock + $leakage_w)}]]
     }
     puts [format "controller_leakage_nw = %.4f" [expr {$leakage_w * 1e9}]]
