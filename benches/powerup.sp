@@ -38,11 +38,9 @@ Ibtaum btaum 0 pwl(0 0 {tramp} {itau_m})
 Ibthr vdd_ch bthr pwl(0 0 {tramp} {ithr})
 
 * Controller
-* One clock edge after the ramp loads the reset values, which silicon takes
-* from the rst_n level alone, and the clock runs from 100 us before the release.
+* Its one loading edge comes once the supply is up.
 .include benches/aer_harness.inc
 .param trst={thold} tload={tramp+20u}
-.param tclk={(floor((thold-100u)*fclk)+0.75)/fclk}
 
 .control
 save v(req_a) v(reset_a) v(vdd) v(xchannel.xcore.vt) v(xchannel.xcore.xlowpass.vs)
@@ -61,47 +59,47 @@ if reset_held < 0.9
   quit 1
 end
 
-* Fail on a dead highpass
+* Check for a dead highpass
 * A highpass without current leaves vt flat near VDD, which would read as
-* settled.
+* settled, so then no other figure is printed and its rows fail with no value.
 let last_hold = (time gt thold - 0.1m) * (time le thold)
 let vt_release = mean(v(xchannel.xcore.vt) * last_hold) / mean(last_hold)
 let vdd_release = mean(v(vdd) * last_hold) / mean(last_hold)
 let vt_below_vdd = vdd_release - vt_release
 echo "vt_below_vdd = $&vt_below_vdd"
 if vt_below_vdd < 0.2
-  echo "error: vt is within 0.2 V of VDD at the release, so the highpass carries no current"
-  quit 1
+  echo "vt is within 0.2 V of VDD at the release, so the highpass carries no current"
+else
+
+  * Settling of vt and of the surround
+  * Each is held against its level over the last 0.5 ms before the step and
+  * timed from the start of the ramp.
+  let steady_end = (time gt tstep - 0.5m) * (time le tstep)
+  let before_step = time le tstep
+  let vt_level = mean(v(xchannel.xcore.vt) * steady_end) / mean(steady_end)
+  let vt_off = abs(v(xchannel.xcore.vt) - vt_level) gt 1m
+  let settle_ms = 1e3 * vecmax(time * vt_off * before_step)
+  let vs_level = mean(v(xchannel.xcore.xlowpass.vs) * steady_end) / mean(steady_end)
+  let vs_off = abs(v(xchannel.xcore.xlowpass.vs) - vs_level) gt 1m
+  let surround_settle_ms = 1e3 * vecmax(time * vs_off * before_step)
+  echo "settle_ms = $&settle_ms"
+  echo "surround_settle_ms = $&surround_settle_ms"
+
+  * Count requests in the steady window after the release
+  let t = time[1,n-1]
+  let req_hi = v(req_a) gt 0.9
+  let req_rise = req_hi[1,n-1] gt req_hi[0,n-2]
+  let steady_spikes = floor(mean(req_rise * (t gt thold) * (t lt tstep)) * (n - 1) + 0.5)
+  echo "steady_spikes = $&steady_spikes"
+
+  * First request after the step
+  let after = req_rise * (t gt tstep)
+  if vecmax(after) = 0
+    echo "error: no request after the step by $&tstop s"
+    quit 1
+  end
+  let latency_ms = 1e3 * (vecmin(t + 1 * (1 - after)) - tstep)
+  echo "latency_ms = $&latency_ms"
 end
-
-* Settling of vt and of the surround
-* Each is held against its level over the last 0.5 ms before the step and
-* timed from the start of the ramp.
-let steady_end = (time gt tstep - 0.5m) * (time le tstep)
-let before_step = time le tstep
-let vt_level = mean(v(xchannel.xcore.vt) * steady_end) / mean(steady_end)
-let vt_off = abs(v(xchannel.xcore.vt) - vt_level) gt 1m
-let settle_ms = 1e3 * vecmax(time * vt_off * before_step)
-let vs_level = mean(v(xchannel.xcore.xlowpass.vs) * steady_end) / mean(steady_end)
-let vs_off = abs(v(xchannel.xcore.xlowpass.vs) - vs_level) gt 1m
-let surround_settle_ms = 1e3 * vecmax(time * vs_off * before_step)
-echo "settle_ms = $&settle_ms"
-echo "surround_settle_ms = $&surround_settle_ms"
-
-* Count requests in the steady window after the release
-let t = time[1,n-1]
-let req_hi = v(req_a) gt 0.9
-let req_rise = req_hi[1,n-1] gt req_hi[0,n-2]
-let steady_spikes = floor(mean(req_rise * (t gt thold) * (t lt tstep)) * (n - 1) + 0.5)
-echo "steady_spikes = $&steady_spikes"
-
-* First request after the step
-let after = req_rise * (t gt tstep)
-if vecmax(after) = 0
-  echo "error: no request after the step by $&tstop s"
-  quit 1
-end
-let latency_ms = 1e3 * (vecmin(t + 1 * (1 - after)) - tstep)
-echo "latency_ms = $&latency_ms"
 .endc
 .end

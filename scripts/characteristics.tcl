@@ -29,6 +29,7 @@ documents, it writes the table into each between the lines
         {{core_offset}                                    "Centre-minus-surround offset, sigma of 16 samples"   {}     "extracted core"}
         {{core_mean_offset}                               "Centre-minus-surround offset, no mismatch"           {}     "extracted core"}
         {{power}                                          "Quiescent power at 1 nA, controller at 100 kHz"      {}     "channel, extracted core, controller's cells"}
+        {{powerup_highpass_current}                       "vt below VDD at the release after a ramp from 0 V"   tramp=10u "channel, extracted core"}
         {{powerup_settling}                               "vt within 1 mV after a ramp from 0 V"                tramp=10u "channel, extracted core"}
         {{powerup_surround_settling}                      "Surround within 1 mV after a ramp from 0 V"          tramp=10u "channel, extracted core"}
         {{powerup_steady_spikes}                          "Spikes in 10 ms after a 50 ms rst_n hold from 0 V"   tramp=10u "channel, extracted core"}
