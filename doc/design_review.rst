@@ -435,3 +435,124 @@ layout.
        from two), which lowers ``pcas`` by 46 mV at fast. The rerun reads 0.014% at fast,
        0.011% at tt and at slow.
      - ``hp_supply_shift`` (every corner, 100 pA to 10 nA).
+
+Review of the signed-off channel
+--------------------------------
+
+The channel that ended ``SIGNOFF PASS`` on both configurations was reviewed from its
+netlists, layout script, benches and documents, with plain ngspice decks from a 0 V
+supply and with standard-cell energies from the kit's Liberty. Each case below was fixed
+and, where a run showed the fault, that run was made again on the new design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - The highpass had a bias state with no current. With VDD and every bias current
+       ramped from 0 V in 10 us or 1 ms and every node at 0 V, the channel at 1 nA kept
+       ``pcas`` at 1.79 V, ``ntau`` at a few millivolts and ``vt`` 6 mV below VDD at tt
+       and at slow, so it never fired; at fast, junction leakage started it after about
+       40 ms. The tau copy's cascode took its gate from ``pcas``, whose sink is biased
+       from the ``ntau`` and ``ncas`` that the cascode feeds, and ``XCpb`` lifts ``pcas``
+       with the supply.
+     - fatal
+     - The cascode takes its gate from the tau reference, as in the low-pass pair (two
+       fingers of W/L 8, 0.16 to 0.20 V left on the copy). No bias of the channel then
+       feeds itself; the other blocks were checked by reading every bias network
+       (design notes, "Highpass bias that rested with no current").
+     - The plain decks of the failing case, rerun: ``vt`` within 1 mV in 14 to 22 ms at
+       every corner with both ramps. Rows ``powerup_highpass_current``,
+       ``powerup_settling``, ``powerup_surround_settling``, ``powerup_steady_spikes``
+       and ``powerup_latency`` at every corner (``powerup``, extracted core); a highpass
+       without current fails the first and leaves the others with no value. The planted
+       fault ``highpass_cascode_on_pcas`` puts the cascode back on ``pcas`` in the
+       drawn highpass; ``vt`` then sits 0.036 V below VDD at the release at tt
+       (``signoff sim`` of the patched copy).
+   * - 40
+     - The datasheet asked for ``rst_n`` low for 2 ms after power-up, but from a dead
+       supply the 50 pA tau reference of the highpass slews about 1.4 pF from VDD, and
+       the surround's 5.4 pF comes down from VDD through the vertical diffuser at about
+       its 150 pA bias.
+     - serious
+     - The datasheet states a hold of 50 ms from the start of the supply ramp. On the
+       extracted core ``vt`` settles within 25 ms and the surround within 44 ms at slow.
+     - The ``powerup`` rows above, whose settling limits are the stated hold.
+   * - 41
+     - The ``power`` row left out the controller, which runs in ``d_cosim`` and draws
+       nothing. Its 14 flops take about 47 fJ a clock in the tt Liberty, about 66 nW at
+       100 kHz and 6.6 uW at 10 MHz.
+     - serious
+     - The controller's clock is gated by the kit's ``dlclkp_1``, enabled by ``spike``,
+       a spike in the synchroniser, every state but idle and an unfinished reset. The
+       ``power`` bench adds the controller's energy per clock from a transient of its
+       Yosys netlist as the kit's standard-cell subcircuits at the corner (two steps
+       that must agree within 5%) times 100 kHz, and its leakage, to the channel's
+       transient power.
+     - ``power`` and ``power_stretch``; the bench's controller figures at 100 kHz and
+       10 MHz, gated and ungated, on the datasheet. ``aer_bench`` counts spikes that
+       arrive while the clock is gated and in the cycle that the gate closes;
+       ``aer_flow`` checks that the clock tree is built on the gated clock and reaches
+       all 14 flops.
+   * - 42
+     - CI would not be known to end within 120 minutes on a 2-core machine: its work was
+       at least about 8,800 core-seconds, and the power-up and power benches add more.
+     - serious
+     - ``.ci/run`` prints its wall time and its core-seconds (user and system CPU time of
+       every process it ran). The first such run read 12,559 core-seconds. The benches'
+       clock now starts 100 us before ``rst_n`` is released, after one edge that loads
+       the controller's reset values, so the step benches' 2 ms hold and the
+       ``powerup`` bench's 50 ms hold cost no clock edges; ``powerup`` takes no mismatch
+       samples, and the ``power`` bench halves its step only on the controller run that
+       enters the power figure.
+     - The README names both figures of the last CI run.
+   * - 43
+     - The model's block fits had no tests of their own; a swapped sign on the
+       rectifier's rest current in ``fit_neuron`` would move the fitted threshold by
+       twice that current unseen.
+     - serious
+     - Known-answer tests of each of the five fits, with a factor of 2, a swapped sign and
+       a missing or garbled input. They found that the start-up reset was counted as a
+       0.68 ms refractory hold; only a reset that follows a spike counts now (0.324 ms at
+       tt against 0.339 ms before, on the same waveforms).
+     - ``tests/model_fit.test``; ``model_threshold``, ``model_agreement``.
+   * - 44
+     - Documents said what the code does not: ``reset`` falls 18 to 19 clocks after
+       ``ack`` falls, not 16; ripple reaches the filters "only as common mode" beside
+       ripple rows of 0.14 to 0.60 of a 1% contrast; the 2 ms ``rst_n`` rule and case 11's
+       5 ms; the design notes' cascode bias "under the tau reference" and "about five
+       times" the planned core; ``step20_margin`` counted among the rows met at every
+       corner; and no word on which mismatch models the slow and fast samples use.
+     - minor
+     - Each corrected from the runs. Mismatch samples at slow and fast switch on the
+       kit's mismatch models (``MC_MM_SWITCH=1``, as its ``tt_mm`` section does) over
+       that corner's own process parameters.
+     - The README, the datasheet and this table.
+   * - 45
+     - Case 20 stayed open: the output pair's drain voltages at the corners were never
+       printed.
+     - minor
+     - Closed there: on the extracted core the output devices keep 151 to 187 mV over
+       the corners.
+     - ``output_pair_headroom`` (``core_dc``, every corner).
+   * - 46
+     - The README kept a diary of CI runs, and its characteristics table was a copy of
+       the datasheet's; ``make typ`` rewrote a committed plot.
+     - minor
+     - ``make tables`` writes the table printed by ``scripts/characteristics.tcl`` from
+       one sign-off run into both documents; the README names that run once. ``make typ``
+       writes under ``build/``, ``make plots`` refreshes the committed plots, and
+       ``make check`` runs the project's tests alone.
+     - The README.
+   * - 47
+     - Every device line of the netlists carried a comment, many of them the same.
+     - minor
+     - A reason stays beside a device only where its size has one, a shared reason
+       stands once above its group, and the scripts open with their title only. The two
+       circuit faults were regenerated against the new lines.
+     - Review of the netlists.

@@ -574,3 +574,22 @@ either ramp, and `vt` within 1 mV after 14 to 25 ms. The 50 pA tau reference of 
 highpass, which slews about 1.4 pF of gate down from VDD, takes about 10 ms of that.
 The `rst_n` hold is therefore 50 ms from the start of the ramp. A larger `ibdiff`
 shortens it in proportion, at the cost of tau_s.
+
+## CI time on a smaller machine
+
+The first CI run that printed its CPU time took 2,270 s of wall time and 12,559
+core-seconds on this 8-core machine, over the 12,000 that would keep it within
+100 minutes on 2 cores. By the sum of each run's wall time, the 51 `step30` runs took
+4,569 s, the three `events10m` runs 2,722 s, `ripple` 1,414 s, the `power` bench 617 s
+(two ngspice runs at a time), `neuron_clock` 555 s, `model` 517 s and `powerup` 377 s.
+Three changes cut it:
+
+- The harness starts the clock 100 us before `rst_n` is released, at a low point of the
+  clock wave, after one edge that loads the controller's reset values (silicon takes
+  them from the `rst_n` level alone). The step benches' first 2 ms then cost no clock
+  edges: `step30` at tt took 71 s against 80 s, with the latency 0.4703 against
+  0.4700 ms and the membrane peak over threshold 1.548 against 1.546.
+- The `power` bench halves its step only on the gated run at 100 kHz, which enters the
+  power figure. The other three controller runs had agreed within 0.4% at both steps.
+- The fault on the highpass cascode is caught by `powerup_highpass_current`, a row of
+  the 10 us ramp alone, so it reruns three runs and not six.
