@@ -472,8 +472,9 @@ and, where a run showed the fault, that run was made again on the new design.
        and ``powerup_latency`` at every corner (``powerup``, extracted core); a highpass
        without current fails the first and leaves the others with no value. The planted
        fault ``highpass_cascode_on_pcas`` puts the cascode back on ``pcas`` in the
-       drawn highpass; ``vt`` then sits 0.036 V below VDD at the release at tt
-       (``signoff sim`` of the patched copy).
+       drawn highpass; ``vt`` then sits 0.036 V below VDD at the release at tt and
+       0.022 V at slow, and only leakage starts it at fast (0.565 V), in the CI run
+       on commit c1f7470.
    * - 40
      - The datasheet asked for ``rst_n`` low for 2 ms after power-up, but from a dead
        supply the 50 pA tau reference of the highpass slews about 1.4 pF from VDD, and
@@ -504,13 +505,17 @@ and, where a run showed the fault, that run was made again on the new design.
        at least about 8,800 core-seconds, and the power-up and power benches add more.
      - serious
      - ``.ci/run`` prints its wall time and its core-seconds (user and system CPU time of
-       every process it ran). The first such run read 12,559 core-seconds. The benches'
+       every process it ran). The first such run read 12,559 core-seconds, and the run
+       on commit c1f7470 12,168 after the changes that follow. The benches'
        clock now starts 100 us before ``rst_n`` is released, after one edge that loads
        the controller's reset values, so the step benches' 2 ms hold and the
        ``powerup`` bench's 50 ms hold cost no clock edges; ``powerup`` takes no mismatch
        samples, and the ``power`` bench halves its step only on the controller run that
        enters the power figure.
-     - The README names both figures of the last CI run.
+     - The README names both figures of the last CI run. At 12,168 core-seconds it is
+       still 1.4% over the 12,000 aimed at, with eight runs sharing the machine, where
+       each run takes longer than alone (``step30`` at tt: about 96 s in CI, 71 s
+       alone).
    * - 43
      - The model's block fits had no tests of their own; a swapped sign on the
        rectifier's rest current in ``fit_neuron`` would move the fitted threshold by

@@ -33,8 +33,8 @@ does, at 1 kHz and at 100 kHz.
 | `highpass` | a pMOS tau cell low-passes the photocurrent (tau_h about 1 ms); a translinear loop forms I_T = I_b (I_ph / LPF(I_ph))^2, so every light level gives the same response to the same contrast |
 | `lowpass_pair` | the centre tau cell low-passes I_T (tau_c), the surround follows the centre through an nMOS diffuser (tau_s about 0.9 ms) and spreads to the neighbours; an nMOS mirror subtracts, so `iopl` carries I_C - I_S |
 | `rectifier` | holds `iopl` at a fixed voltage and steers either sign of its current into one output mirror |
-| `neuron` | integrates the rectified current (tau_m about 0.1 ms), fires when it crosses the threshold, and holds its membrane empty while `reset` is high and for about 0.33 ms after |
-| `aer_handshake` | synthesisable SystemVerilog controller: synchronises `spike` and `ack`, raises `req` and `reset`, and keeps `reset` high for 16 clocks after `ack` falls |
+| `neuron` | integrates the rectified current (tau_m about 0.1 ms), fires when it crosses the threshold, and holds its membrane empty while `reset` is high and for about 0.32 ms after |
+| `aer_handshake` | synthesisable SystemVerilog controller: synchronises `spike` and `ack`, raises `req` and `reset`, and drops `reset` 18 to 19 clocks after `ack` falls; its clock is gated by the kit's `dlclkp_1` while it waits for a spike |
 
 ## Pins
 
@@ -79,18 +79,27 @@ are drawn out of the pin, sourced ones pushed into it.
 | temperature | 0 C | 25 C | 70 C |
 | mean photocurrent | 100 pA | 1 nA | 10 nA |
 | controller clock | 100 kHz | | 10 MHz |
+| supply ramp from 0 V | | | 1 ms |
+| `rst_n` low from the start of the ramp | 50 ms | | |
 | supply ripple for the figures below | | 20 mV peak to peak | |
 
 ## Using the channel
 
-Hold `rst_n` low for at least 2 ms after power-up. The controller then holds `reset`
-high, the neuron stays empty and the highpass state settles to the light. After
-`rst_n` rises, the first spike comes only from a change of light.
+Hold `rst_n` low for at least 50 ms from the moment VDD starts to rise, and bring VDD
+up within 1 ms. The controller then holds `reset` high and the neuron stays empty while
+the biases and the filter states settle to the light. The slowest of them is the
+surround, whose 5.4 pF starts at VDD and comes down through the vertical diffuser at
+about the `ibdiff` current, so a larger `ibdiff` shortens the hold. After `rst_n` rises,
+the first spike comes only from a change of light. The `powerup` rows prove the 50 ms
+hold at every corner with 10 us and 1 ms ramps of VDD and of every bias current, from
+every node at 0 V (table below).
 
 Each spike gives exactly one request. `req` rises two or three clocks after `spike`,
-`reset` rises with it, and `req` falls two or three clocks after `ack` rises. Once `ack` has
-fallen, `reset` stays high for 16 more clocks and until the spike has fallen. The
-neuron keeps its own refractory time of about 0.33 ms, so the shortest spike interval
+`reset` rises with it, and `req` falls two or three clocks after `ack` rises. `reset`
+falls 18 to 19 clocks after `ack` falls (two clocks through the synchroniser, then 16
+counted), and not before the spike has fallen. While the controller waits for a spike,
+its clock stops at the gate, and a spike restarts it with no loss. The
+neuron keeps its own refractory time of about 0.32 ms, so the shortest spike interval
 does not depend on your clock. Your arbiter may answer in the same clock period or many
 clock periods later.
 
@@ -101,7 +110,8 @@ about 0.5 ms after the step; larger steps answer sooner and give two or three sp
 ## Electrical characteristics
 
 Corners are tt (1.8 V, 25 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
-Mismatch is the kit's `tt_mm` section with seeds 1 to 16 at each corner. The filter core
+Mismatch samples take seeds 1 to 16 of the kit's mismatch models (`MC_MM_SWITCH=1`, as
+the kit's `tt_mm` section sets) over each corner's own process parameters. The filter core
 is simulated from its extracted layout (capacitance only); the photoreceptor, rectifier
 and neuron are schematics with junction areas and estimated wire loads. Each figure
 names where it was simulated and the rows of the sign-off that hold it: "channel,
@@ -109,43 +119,78 @@ extracted core" is the whole channel with the drawn core's extracted netlist,
 "schematic" a block alone, "model and channel" the real-number model against the
 transistors, and the controller's rows come from Icarus and from OpenROAD. Min and max
 take in every corner, mismatch sample and condition of the rows named; typ is tt without
-mismatch. Every figure comes from the sign-off run of CI on a clean clone on commit
-b650f6e (`signoff run signoff/ovaret.toml`, which ended `SIGNOFF PASS`), and the table
-was printed from that run's `spec/values.csv` by `scripts/characteristics.tcl`.
+mismatch, and for the power-up rows the 10 us ramp. Every figure comes from the sign-off
+run of CI on a clean clone on commit c1f7470 (`signoff run signoff/ovaret.toml`, which
+ended `SIGNOFF PASS`), and `make tables` wrote the table from that run's
+`spec/values.csv` with `scripts/characteristics.tcl`.
 
+<!-- begin characteristics -->
 | characteristic | limit | min | typ | max | unit | run (rows) |
 |---|---|---|---|---|---|---|
 | First spike after a 20% step at 1 nA | at most 2 |  | 0.551 |  | ms | channel, extracted core (`latency_20pct`) |
-| First spike after a 30% step at 1 nA | at most 5 | 0.371 | 0.471 | 0.51 | ms | channel, extracted core (`latency_30pct`, `latency_30pct_mismatch`) |
+| First spike after a 30% step at 1 nA | at most 5 | 0.392 | 0.47 | 0.511 | ms | channel, extracted core (`latency_30pct`, `latency_30pct_mismatch`) |
 | Spikes in 10 ms of steady light at 1 nA | at most 0 | 0 | 0 | 0 | spikes | channel, extracted core (`steady_spikes`, `steady_spikes_mismatch`, `steady_spikes_typ`) |
-| Membrane peak over threshold, 30% step | at least 1.3 | 1.39 | 1.55 | 2.14 |  | channel, extracted core (`step30_margin`, `step30_margin_mismatch`) |
+| Membrane peak over threshold, 30% step | at least 1.3 | 1.39 | 1.55 | 1.96 |  | channel, extracted core (`step30_margin`, `step30_margin_mismatch`) |
 | Centre band-pass peak frequency | 180 to 420 | 299 | 335 | 335 | Hz | channel, extracted core (`center_peak`) |
 | Rectified step peak, largest over smallest, 100 pA to 10 nA | at most 2 | 1.41 | 1.41 | 1.53 |  | channel, extracted core (`adaptation`) |
-| 20 mV ripple at 1 kHz over a 1% contrast | at most 1 | 0.137 | 0.231 | 0.231 |  | channel, extracted core (`ripple_1k`) |
-| 20 mV ripple at 100 kHz over a 1% contrast | at most 1 | 0.473 | 0.473 | 0.597 |  | channel, extracted core (`ripple_100k`) |
-| Centre-minus-surround offset, sigma of 16 samples | at most 3 |  | 1.27 |  | % | extracted core (`core_offset`) |
-| Centre-minus-surround offset, no mismatch | -1 to 1 | -0.815 | -0.147 | -0.147 | % | extracted core (`core_mean_offset`) |
-| Quiescent power at 1 nA | at most 150 |  | 35.9 |  | nW | channel, extracted core (`power`) |
+| 20 mV ripple at 1 kHz over a 1% contrast | at most 1 | 0.136 | 0.22 | 0.22 |  | channel, extracted core (`ripple_1k`) |
+| 20 mV ripple at 100 kHz over a 1% contrast | at most 1 | 0.47 | 0.47 | 0.596 |  | channel, extracted core (`ripple_100k`) |
+| Centre-minus-surround offset, sigma of 16 samples | at most 3 |  | 1.41 |  | % | extracted core (`core_offset`) |
+| Centre-minus-surround offset, no mismatch | -1 to 1 | -0.81 | -0.147 | -0.147 | % | extracted core (`core_mean_offset`) |
+| Quiescent power at 1 nA, controller at 100 kHz | at most 150 |  | 39 |  | nW | channel, extracted core, controller's cells (`power`) |
+| vt below VDD at the release after a ramp from 0 V | at least 0.2 | 0.566 | 0.675 | 0.74 | V | channel, extracted core (`powerup_highpass_current`) |
+| vt within 1 mV after a ramp from 0 V | at most 50 | 13.6 | 20.3 | 24.5 | ms | channel, extracted core (`powerup_settling`) |
+| Surround within 1 mV after a ramp from 0 V | at most 50 | 25 | 25 | 44.6 | ms | channel, extracted core (`powerup_surround_settling`) |
+| Spikes in 10 ms after a 50 ms rst_n hold from 0 V | at most 0 | 0 | 0 | 0 | spikes | channel, extracted core (`powerup_steady_spikes`) |
+| First spike after a 30% step, after power-up | at most 5 | 0.41 | 0.41 | 0.46 | ms | channel, extracted core (`powerup_latency`) |
+| Output pair source-drain voltage at 1 nA | at least 0.12 | 0.151 | 0.173 | 0.187 | V | extracted core (`output_pair_headroom`) |
 | Photoreceptor bandwidth at 100 pA | at least 2000 | 2436 | 2445 | 2715 | Hz | schematic (`pr_bandwidth`) |
 | Photoreceptor phase margin, 100 pA to 10 nA | at least 45 | 57.2 | 65.2 | 78.3 | deg | schematic (`pr_stability`) |
 | Centre current for a 20 mV supply rise | at most 0.05 | 0.00969 | 0.0107 | 0.0176 | % | extracted core (`lp_supply_shift`) |
-| Highpass output for a 20 mV supply rise, 100 pA to 10 nA | at most 0.05 | 0.00243 | 0.00334 | 0.0145 | % | extracted core (`hp_supply_shift`) |
+| Highpass output for a 20 mV supply rise, 100 pA to 10 nA | at most 0.05 | 0.0011 | 0.00191 | 0.0139 | % | extracted core (`hp_supply_shift`) |
 | Requests per spike, controller at 10 MHz | exactly 1 | 1 | 1 | 1 |  | channel, extracted core (`events_per_spike_10mhz`) |
 | Spike count, 10 MHz against 100 kHz clock | at most 1 | 0 | 0 | 0 | spikes | channel, extracted core (`clock_independence`) |
-| Neuron threshold at the rectifier output (fitted) | 50 to 85 | 67 | 67 | 69.6 | pA | schematic (`model_threshold`) |
-| Model against transistors, mean first-spike latency | at most 20 | 4.82 | 8.17 | 16.9 | % | model and channel (`model_agreement`) |
+| Neuron threshold at the rectifier output (fitted) | 50 to 85 | 64.7 | 64.7 | 69.5 | pA | schematic (`model_threshold`) |
+| Model against transistors, mean first-spike latency | at most 20 | 5.28 | 9.2 | 16.1 | % | model and channel (`model_agreement`) |
 | Controller mismatches against its reference | at most 0 |  | 0 |  |  | logic, Icarus (`aer_bench`) |
-| Handshakes checked | at least 200 |  | 475 |  |  | logic, Icarus (`aer_bench_coverage`) |
+| Handshakes checked | at least 200 |  | 532 |  |  | logic, Icarus (`aer_bench_coverage`) |
 | Output bits unknown after reset | at most 0 |  | 0 |  |  | logic, Icarus (`aer_reset`) |
 | Routing violations, controller | at most 0 |  | 0 |  |  | OpenROAD, sky130_fd_sc_hd (`aer_route`) |
-| Setup slack at 10 MHz, slow, 5% derate | at least 0 |  | 4.3 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_setup_slow`) |
-| Hold slack, slow, 5% derate | at least 0 |  | 0.646 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_hold_slow`) |
-| Setup slack at 10 MHz, fast, 5% derate | at least 0 |  | 4.82 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_setup_fast`) |
-| Hold slack, fast, 5% derate | at least 0 |  | 0.158 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_hold_fast`) |
+| Setup slack at 10 MHz, slow, 5% derate | at least 0 |  | 3.85 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_setup_slow`) |
+| Hold slack, slow, 5% derate | at least 0 |  | 0.64 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_hold_slow`) |
+| Setup slack at 10 MHz, fast, 5% derate | at least 0 |  | 4.68 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_setup_fast`) |
+| Hold slack, fast, 5% derate | at least 0 |  | 0.157 |  | ns | OpenROAD, sky130_fd_sc_hd (`aer_hold_fast`) |
+<!-- end characteristics -->
 
 The specification also sets stretch goals, which gate nothing. Ripple within 0.25 of a
-1% contrast is met at 1 kHz (0.231 at worst) and missed at 100 kHz (0.473 to 0.597 over
-the corners), and the power is within the 75 nW stretch.
+1% contrast is met at 1 kHz (0.220 at worst) and missed at 100 kHz (0.470 to 0.596
+over the corners), and the power is within the 75 nW stretch.
+
+## Supply current
+
+The quiescent power in the table is the channel's own supply current under steady 1 nA
+light, every bias current included, plus the controller clocked at 100 kHz. The
+controller's share comes from a transient of its standard-cell netlist (`sky130_fd_sc_hd`,
+the kit's transistor subcircuits) at the corner: its energy per clock times the clock
+rate, plus its leakage. The gated figure at 100 kHz, which enters the quiescent power,
+is taken at two time steps that must agree within 5% (0.18% in this run). Its clock tree is not
+in that netlist, so the ungated figures are low by the tree's buffers; the gated ones,
+whose clock stops at the gate, are not.
+
+| part at tt | 100 kHz | 10 MHz |
+|---|---|---|
+| channel (analog) | 35.9 nW | 35.9 nW |
+| controller, clock gated while it waits (as in use) | 3.1 nW | 274 nW |
+| controller, clock running (while it answers a spike) | 33.8 nW | 3,349 nW |
+| controller leakage, included above | 0.39 nW | 0.39 nW |
+| quiescent power | 39.0 nW | 310 nW |
+
+The controller takes 27.2 fJ per clock gated, which the clock gate itself takes since no
+flop's clock moves, and 335 fJ running. At 10 MHz the gated controller
+alone takes 274 nW, so the quiescent power there is about twice the specification's
+150 nW, which holds at the 100 kHz of the benches. Clock the channel's controller as
+slowly as your event rate allows. The figures come from the `power` bench of the same
+CI run.
 
 ## Typical curves
 
@@ -168,9 +213,10 @@ in the table above.
 ![Latency against contrast](latency_contrast.png)
 
 A 20% chirp from 2 Hz to 2 kHz over 4 s, also on the model at tt: the channel answers
-up to about 5.5 requests a cycle near 180 Hz, from about 90 Hz to 900 Hz, and is silent
+up to about 5.8 requests a cycle near 180 Hz, from about 90 Hz to 900 Hz, and is silent
 below 70 Hz and above 1.1 kHz, where the centre's band-pass leaves a 20% contrast under
-the threshold (`make model`, with the parameters that the CI run above fitted at tt).
+the threshold (`make model` on commit c1f7470, whose fit at tt gave the same parameters
+as the CI run above).
 Four seconds of the transistor channel would take hours, so this record is the model's
 only.
 
@@ -187,16 +233,16 @@ through the same transfer. It divides the total by the response to a 1% contrast
 
 | corner | response to 1% contrast at `iopl` | device noise | photocurrent shot noise | input-referred contrast noise |
 |---|---|---|---|---|
-| tt | 9.93 pA | 3.42 pA rms | 0.43 pA rms | 0.35% rms |
-| slow | 9.64 pA | 3.15 pA rms | 0.41 pA rms | 0.33% rms |
-| fast | 9.86 pA | 3.68 pA rms | 0.43 pA rms | 0.38% rms |
+| tt | 9.98 pA | 3.43 pA rms | 0.43 pA rms | 0.35% rms |
+| slow | 9.71 pA | 3.16 pA rms | 0.41 pA rms | 0.33% rms |
+| fast | 9.89 pA | 3.68 pA rms | 0.43 pA rms | 0.37% rms |
 
 These come from `signoff sim signoff/ovaret.toml noise --corner CORNER` on commit
-b650f6e, with the drawn core's extracted netlist; the sign-off does not run this bench,
+c1f7470, with the drawn core's extracted netlist; the sign-off does not run this bench,
 because no row of the specification limits noise. KLU is off in this bench
 (`.options sparse`), because ngspice's KLU solver breaks `.noise`. The device noise is ten
 times the shot noise: the channel's own transistors, not the light, set the floor, at
-about a third of a 1% contrast. The neuron's threshold (about 67 pA at the rectifier
+about a third of a 1% contrast. The neuron's threshold (about 65 pA at the rectifier
 output) is some twenty times the 3.4 pA rms of device noise at tt, so noise alone should
 give no false spike in steady light. The steady-light rows above count none, but on
 noiseless transients, so they do not show this.
@@ -227,12 +273,12 @@ model's records (the latency sweep and the chirp above).
 
 The fitted parameters are effective ones. The photoreceptor's pole at 1 nA (about
 0.22 ms) also carries the highpass's lag behind `vt`, the membrane's time constant
-(about 0.44 ms) also carries the rectifier's dead zone, and the highpass gain (about 3)
+(about 0.46 ms) also carries the rectifier's dead zone, and the highpass gain (about 3)
 is measured from `vlog` to the normalised current. Use the model for system timing and
 event rates, and the transistor benches for margins. At tt it gives a mean first-spike
-latency 0.448 ms against 0.488 ms on the transistors; the model is
-faster at every corner, by 8.2% at tt, 4.8% at slow and 16.9% at fast, within the 20%
-of its row (`model`, same CI run).
+latency 0.441 ms against 0.486 ms on the transistors; the model is faster at every
+corner, by 9.2% at tt, 5.3% at slow and 16.1% at fast, within the 20% of its row
+(`model`, same CI run).
 
 ## Layout
 
@@ -242,9 +288,9 @@ on its own rail, and the capacitance from `iopl` to VDD-domain nets is under 1 f
 
 | cell | area | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|
-| `highpass` | 7,533 um2 (102.0 x 73.9 um) | 0, 0 | match |
+| `highpass` | 7,461 um2 (102.0 x 73.2 um) | 0, 0 | match |
 | `lowpass_pair` | 14,726 um2 (104.4 x 141.1 um) | 0, 0 | match |
-| `core` | 23,981 um2 (104.4 x 229.7 um) | 0, 0 | match |
+| `core` | 23,908 um2 (104.4 x 229.0 um) | 0, 0 | match |
 
 The figures come from `signoff run signoff/core.toml` in the same CI run. The
 photoreceptor, rectifier, neuron and controller are not drawn; the controller's

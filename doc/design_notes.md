@@ -593,3 +593,8 @@ Three changes cut it:
   power figure. The other three controller runs had agreed within 0.4% at both steps.
 - The fault on the highpass cascode is caught by `powerup_highpass_current`, a row of
   the 10 us ramp alone, so it reruns three runs and not six.
+
+The CI run on commit c1f7470 then took 2,276 s of wall time and 12,168 core-seconds,
+still 1.4% over the 12,000 aimed at. Each run is slower while eight share the machine:
+the 51 `step30` runs took 4,889 s by the sum of their wall times, about 96 s each, where
+one run alone takes 71 s.
