@@ -598,3 +598,20 @@ The CI run on commit c1f7470 then took 2,276 s of wall time and 12,168 core-seco
 still 1.4% over the 12,000 aimed at. Each run is slower while eight share the machine:
 the 51 `step30` runs took 4,889 s by the sum of their wall times, about 96 s each, where
 one run alone takes 71 s.
+
+## Controller reset one clock later behind its gate
+
+The first CI run with the clock gate failed `neuron_clock` at tt and slow: the bench
+found `reset` low between 1 and 10 us at 100 kHz. The two-state cosim model starts with
+the gate's latch closed, so its first rising edge is held back and the reset values load
+on the second one, a period in. The bench now checks `reset` from 1 us after the second
+edge; the spike counts were unchanged at every corner (2 spikes, none late, at both
+clocks).
+
+## Dead highpass that voided the power-up runs
+
+The planted cascode fault first left `powerup` failing with an error at tt and slow:
+the bench stopped when `vt` sat within 0.2 V of VDD. The sign-off counts a run that
+gives no value as an error, not as a failing row, so the fault was not caught. The bench
+now prints `vt_below_vdd`, judged by `powerup_highpass_current` (at least 0.2 V), and no
+other figure when the highpass is dead, so that row fails and the others have no value.
