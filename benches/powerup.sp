@@ -10,11 +10,11 @@ Ovaret power-up from a dead supply
 .include benches/biases.inc
 
 * Supply from 0 V through its source resistance
-Vramp vsource 0 pwl(0 0 {tramp} {vdd})
+Vramp vsource 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Rsupply vsource vdd 10
 
 * Light, steady from the start, then the step
-Iph pd 0 pwl(0 {iph} {tstep} {iph} {tstep+10u} {iph*(1+contrast)})
+Iph pd 0 dc {iph} pwl(0 {iph} {tstep} {iph} {tstep+10u} {iph*(1+contrast)})
 
 * Channel
 Vchannel vdd vdd_ch 0
@@ -27,15 +27,15 @@ Cnl nl vdd 100f
 Cnr nr vdd 100f
 
 * Bias currents, ramping with the supply
-Ibpr bpr 0 pwl(0 0 {tramp} {ipr})
-Ibtauh btauh 0 pwl(0 0 {tramp} {itau_h})
-Ibout vdd_ch bout pwl(0 0 {tramp} {iout})
-Ibtauc btauc 0 pwl(0 0 {tramp} {itau_c})
-Ibsur bsur 0 pwl(0 0 {tramp} {isur})
-Ibdiff vdd_ch bdiff pwl(0 0 {tramp} {idiff})
-Ibrect brect 0 pwl(0 0 {tramp} {irect_bias})
-Ibtaum btaum 0 pwl(0 0 {tramp} {itau_m})
-Ibthr vdd_ch bthr pwl(0 0 {tramp} {ithr})
+Ibpr bpr 0 dc {ipr} pwl(0 0 {tramp} {ipr})
+Ibtauh btauh 0 dc {itau_h} pwl(0 0 {tramp} {itau_h})
+Ibout vdd_ch bout dc {iout} pwl(0 0 {tramp} {iout})
+Ibtauc btauc 0 dc {itau_c} pwl(0 0 {tramp} {itau_c})
+Ibsur bsur 0 dc {isur} pwl(0 0 {tramp} {isur})
+Ibdiff vdd_ch bdiff dc {idiff} pwl(0 0 {tramp} {idiff})
+Ibrect brect 0 dc {irect_bias} pwl(0 0 {tramp} {irect_bias})
+Ibtaum btaum 0 dc {itau_m} pwl(0 0 {tramp} {itau_m})
+Ibthr vdd_ch bthr dc {ithr} pwl(0 0 {tramp} {ithr})
 
 * Controller
 * Its one loading edge comes once the supply is up.
@@ -44,6 +44,21 @@ Ibthr vdd_ch bthr pwl(0 0 {tramp} {ithr})
 
 .control
 save v(req_a) v(reset_a) v(vdd) v(xchannel.xcore.vt) v(xchannel.xcore.xlowpass.vs)
+
+* Find the operating point under the same light
+* The sources take their dc values here, with the supply and biases up and the
+* controller in reset. The transient below starts from every node at 0 V (uic)
+* and from each source's waveform at time zero, so this solution does not
+* enter it.
+op
+let vt_op = v(xchannel.xcore.vt)
+let vs_op = v(xchannel.xcore.xlowpass.vs)
+let vt_op_below_vdd = v(vdd) - vt_op
+set vt_op = "$&vt_op"
+set vt_op_below_vdd = "$&vt_op_below_vdd"
+set vs_op = "$&vs_op"
+echo "operating point: vt $vt_op V, vs $vs_op V"
+
 tran 2u $&tstop 0 2u uic
 let n = length(time)
 if vecmax(time) < tstop - 1u
@@ -72,18 +87,27 @@ if vt_below_vdd < 0.2
 else
 
   * Settling of vt and of the surround
-  * Each is held against its level over the last 0.5 ms before the step and
-  * timed from the start of the ramp.
-  let steady_end = (time gt tstep - 0.5m) * (time le tstep)
+  * Each is held against its operating point and timed from the start of the
+  * ramp. A node still off at the step reads the step's time, which is then
+  * only a lower bound.
+  if $vt_op_below_vdd < 0.2
+    echo "error: the operating point has vt within 0.2 V of VDD, so it cannot serve as the settled level"
+    quit 1
+  end
   let before_step = time le tstep
-  let vt_level = mean(v(xchannel.xcore.vt) * steady_end) / mean(steady_end)
-  let vt_off = abs(v(xchannel.xcore.vt) - vt_level) gt 1m
+  let vt_off = abs(v(xchannel.xcore.vt) - $vt_op) gt 1m
   let settle_ms = 1e3 * vecmax(time * vt_off * before_step)
-  let vs_level = mean(v(xchannel.xcore.xlowpass.vs) * steady_end) / mean(steady_end)
-  let vs_off = abs(v(xchannel.xcore.xlowpass.vs) - vs_level) gt 1m
+  let vs_off = abs(v(xchannel.xcore.xlowpass.vs) - $vs_op) gt 1m
   let surround_settle_ms = 1e3 * vecmax(time * vs_off * before_step)
   echo "settle_ms = $&settle_ms"
   echo "surround_settle_ms = $&surround_settle_ms"
+  let at_step = vecmax(time * before_step)
+  if vecmax(time * vs_off * before_step) ge at_step
+    echo "the surround is still more than 1 mV from its operating point at the step"
+  end
+  let vs_release = mean(v(xchannel.xcore.xlowpass.vs) * last_hold) / mean(last_hold)
+  let surround_release_mv = 1e3 * (vs_release - $vs_op)
+  echo "surround_release_mv = $&surround_release_mv"
 
   * Count requests in the steady window after the release
   let t = time[1,n-1]

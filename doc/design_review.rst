@@ -561,3 +561,9 @@ and, where a run showed the fault, that run was made again on the new design.
        stands once above its group, and the scripts open with their title only. The two
        circuit faults were regenerated against the new lines.
      - Review of the netlists.
+   * - 48
+     - ``powerup`` timed ``vs`` against its level before the step, itself 1.8 mV high;
+       the bandwidth row's load is a stand-in; ripple rows assume ideal bias sources.
+     - minor
+     - ``vs`` read against its operating point; documents narrowed.
+     - ``powerup_surround_settling`` (pending).

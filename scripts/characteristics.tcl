@@ -30,12 +30,12 @@ documents, it writes the table into each between the lines
         {{core_mean_offset}                               "Centre-minus-surround offset, no mismatch"           {}     "extracted core"}
         {{power}                                          "Quiescent power at 1 nA, controller at 100 kHz"      {}     "channel, extracted core, controller's cells"}
         {{powerup_highpass_current}                       "vt below VDD at the release after a ramp from 0 V"   tramp=10u "channel, extracted core"}
-        {{powerup_settling}                               "vt within 1 mV after a ramp from 0 V"                tramp=10u "channel, extracted core"}
-        {{powerup_surround_settling}                      "Surround within 1 mV after a ramp from 0 V"          tramp=10u "channel, extracted core"}
+        {{powerup_settling}                               "vt within 1 mV of its operating point after a ramp from 0 V"  tramp=10u "channel, extracted core"}
+        {{powerup_surround_settling}                      "Surround within 1 mV of its operating point after a ramp from 0 V, not met: still off at the step, 60 ms" tramp=10u "channel, extracted core"}
         {{powerup_steady_spikes}                          "Spikes in 10 ms after a 50 ms rst_n hold from 0 V"   tramp=10u "channel, extracted core"}
         {{powerup_latency}                                "First spike after a 30% step, after power-up"        tramp=10u "channel, extracted core"}
         {{output_pair_headroom}                           "Output pair source-drain voltage at 1 nA"            {}     "extracted core"}
-        {{pr_bandwidth}                                   "Photoreceptor bandwidth at 100 pA"                   iph=100p "schematic"}
+        {{pr_bandwidth}                                   "Photoreceptor bandwidth at 100 pA, highpass inputs by a stand-in" iph=100p "schematic"}
         {{pr_stability}                                   "Photoreceptor phase margin, 100 pA to 10 nA"         iph=1n "schematic"}
         {{lp_supply_shift}                                "Centre current for a 20 mV supply rise"              {}     "extracted core"}
         {{hp_supply_shift}                                "Highpass output for a 20 mV supply rise, 100 pA to 10 nA" iph=1n "extracted core"}

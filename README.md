@@ -11,7 +11,9 @@ Its main figure is supply immunity. Every state capacitor returns to the source 
 its own tau cell, the photoreceptor output is referenced to VDD, and every device whose
 drain crosses from one rail's domain to the other is cascoded, so 20 mV of supply ripple
 reaches the filters mostly as common mode. What gets through moves the rectified output
-by 0.14 to 0.60 of what a 1% contrast does (the ripple rows below).
+by 0.14 to 0.60 of what a 1% contrast does (the ripple rows below, with ideal current
+sources on the bias pins; the datasheet's "Bias currents" says what capacitance on those
+pins does).
 
 ```
             VDD-referenced log domain (pMOS, caps to VDD)                    VSS-referenced current domain
@@ -60,12 +62,12 @@ file and the datasheet.
 | Centre-minus-surround offset, no mismatch | -1 to 1 | -0.81 | -0.147 | -0.147 | % | extracted core (`core_mean_offset`) |
 | Quiescent power at 1 nA, controller at 100 kHz | at most 150 |  | 39 |  | nW | channel, extracted core, controller's cells (`power`) |
 | vt below VDD at the release after a ramp from 0 V | at least 0.2 | 0.566 | 0.675 | 0.74 | V | channel, extracted core (`powerup_highpass_current`) |
-| vt within 1 mV after a ramp from 0 V | at most 50 | 13.6 | 20.3 | 24.5 | ms | channel, extracted core (`powerup_settling`) |
-| Surround within 1 mV after a ramp from 0 V | at most 50 | 25 | 25 | 44.6 | ms | channel, extracted core (`powerup_surround_settling`) |
+| vt within 1 mV of its operating point after a ramp from 0 V | at most 50 | 13.6 | 20.3 | 24.5 | ms | channel, extracted core (`powerup_settling`) |
+| Surround within 1 mV of its operating point after a ramp from 0 V, not met: still off at the step, 60 ms | at most 50 | 60 | 60 | 60 | ms | channel, extracted core (`powerup_surround_settling`) |
 | Spikes in 10 ms after a 50 ms rst_n hold from 0 V | at most 0 | 0 | 0 | 0 | spikes | channel, extracted core (`powerup_steady_spikes`) |
 | First spike after a 30% step, after power-up | at most 5 | 0.41 | 0.41 | 0.46 | ms | channel, extracted core (`powerup_latency`) |
 | Output pair source-drain voltage at 1 nA | at least 0.12 | 0.151 | 0.173 | 0.187 | V | extracted core (`output_pair_headroom`) |
-| Photoreceptor bandwidth at 100 pA | at least 2000 | 2436 | 2445 | 2715 | Hz | schematic (`pr_bandwidth`) |
+| Photoreceptor bandwidth at 100 pA, highpass inputs by a stand-in | at least 2000 | 2436 | 2445 | 2715 | Hz | schematic (`pr_bandwidth`) |
 | Photoreceptor phase margin, 100 pA to 10 nA | at least 45 | 57.2 | 65.2 | 78.3 | deg | schematic (`pr_stability`) |
 | Centre current for a 20 mV supply rise | at most 0.05 | 0.00969 | 0.0107 | 0.0176 | % | extracted core (`lp_supply_shift`) |
 | Highpass output for a 20 mV supply rise, 100 pA to 10 nA | at most 0.05 | 0.0011 | 0.00191 | 0.0139 | % | extracted core (`hp_supply_shift`) |
@@ -104,8 +106,11 @@ The `powerup` rows start the channel from a dead supply: VDD and every bias curr
 from 0 V in 10 us or 1 ms with every node at 0 V, and `rst_n` is held low for 50 ms from
 the start of the ramp. The rows check that `vt` has left VDD by the release, so that the
 highpass carries current, count spikes in the 10 ms of steady light that follow, time
-the first spike after a 30% step, and hold the settling of `vt` and of the surround to
-the 50 ms hold.
+the first spike after a 30% step, and time how long `vt` and the surround take to come
+within 1 mV of their operating point under the same light, which the bench finds
+first. `vt` does so within the 50 ms hold at every corner. The surround does not, and
+its row is on the pending list, because the neighbour ports and the diffuser chain
+empty through the horizontal diffusers for tens of milliseconds after the release.
 
 The model's row compares the mean first-spike latency of ten ON and OFF steps (20% to 40%,
 one fixed seed) on the real-number model, fitted at the same corner, and on the

@@ -59,6 +59,17 @@ The channel is the subcircuit `channel` in `spice/channel.spice`; the controller
 Each bias is a current into a diode-connected device of the channel. Sunk currents
 are drawn out of the pin, sourced ones pushed into it.
 
+The characteristics are simulated with ideal current sources on the bias pins. Each
+sunk pin feeds a pMOS diode referenced to VDD and is decoupled to VDD inside the channel
+by a MIM capacitor of 72 fF (`ibias_rect`) to 200 fF (`ibias_pr`). Capacitance from a
+sunk pin to VSS, such as a long bias line or the output of a VSS-referenced sink,
+divides each supply edge onto that diode's gate-source voltage, and 20 mV of ripple can
+then move the output more than a 1% contrast does. With the same capacitance from each
+of the six sunk pins to VSS, 20 mV at 1 kHz reads 1.00 of a 1% contrast at tt with
+500 fF on each pin and 1.95 with 1 pF, against 0.22 with none (a copy of the `ripple`
+bench with those capacitors added, which the sign-off does not run). Keep it small
+against the pin's own decoupling to VDD.
+
 | pin | block | current | direction | sets |
 |---|---|---|---|---|
 | `ibias_pr` | photoreceptor | 4 nA | sunk | amplifier current and loop bandwidth |
@@ -87,12 +98,20 @@ are drawn out of the pin, sourced ones pushed into it.
 
 Hold `rst_n` low for at least 50 ms from the moment VDD starts to rise, and bring VDD
 up within 1 ms. The controller then holds `reset` high and the neuron stays empty while
-the biases and the filter states settle to the light. The slowest of them is the
-surround, whose 5.4 pF starts at VDD and comes down through the vertical diffuser at
-about the `ibdiff` current, so a larger `ibdiff` shortens the hold. After `rst_n` rises,
-the first spike comes only from a change of light. The `powerup` rows prove the 50 ms
-hold at every corner with 10 us and 1 ms ramps of VDD and of every bias current, from
-every node at 0 V (table below).
+the biases and the highpass state `vt` settle to the light, which takes 14 to 25 ms.
+
+The surround is still settling when `rst_n` rises. Its 5.4 pF and the capacitors of the
+diffuser chain start at VDD, and the chain's outer nodes (the neighbour ports `sl` and
+`sr`, with whatever the array edge adds) empty only through the W/L 1/20 horizontal
+diffusers, at a few picoamperes. Until they have, they hold `vs` above the centre. With
+100 fF on each neighbour port, `vs` is 1.85 to 2.02 mV above its operating point at the
+release and still more than 1 mV above it at 60 ms at every corner, so the
+`powerup_surround_settling` row is not met and stands on the pending list. The offset
+lowers the surround current, so the channel carries a larger standing offset than in
+steady light until the surround has settled. In the `powerup` runs no spike follows the
+release in the 10 ms of steady light, and a 30% step 10 ms after the release gives its
+first spike 0.41 to 0.46 ms later. These runs ramp VDD and every bias current from 0 V
+in 10 us or 1 ms with every node at 0 V, at every corner (table below).
 
 Each spike gives exactly one request. `req` rises two or three clocks after `spike`,
 `reset` rises with it, and `req` falls two or three clocks after `ack` rises. `reset`
@@ -139,12 +158,12 @@ ended `SIGNOFF PASS`), and `make tables` wrote the table from that run's
 | Centre-minus-surround offset, no mismatch | -1 to 1 | -0.81 | -0.147 | -0.147 | % | extracted core (`core_mean_offset`) |
 | Quiescent power at 1 nA, controller at 100 kHz | at most 150 |  | 39 |  | nW | channel, extracted core, controller's cells (`power`) |
 | vt below VDD at the release after a ramp from 0 V | at least 0.2 | 0.566 | 0.675 | 0.74 | V | channel, extracted core (`powerup_highpass_current`) |
-| vt within 1 mV after a ramp from 0 V | at most 50 | 13.6 | 20.3 | 24.5 | ms | channel, extracted core (`powerup_settling`) |
-| Surround within 1 mV after a ramp from 0 V | at most 50 | 25 | 25 | 44.6 | ms | channel, extracted core (`powerup_surround_settling`) |
+| vt within 1 mV of its operating point after a ramp from 0 V | at most 50 | 13.6 | 20.3 | 24.5 | ms | channel, extracted core (`powerup_settling`) |
+| Surround within 1 mV of its operating point after a ramp from 0 V, not met: still off at the step, 60 ms | at most 50 | 60 | 60 | 60 | ms | channel, extracted core (`powerup_surround_settling`) |
 | Spikes in 10 ms after a 50 ms rst_n hold from 0 V | at most 0 | 0 | 0 | 0 | spikes | channel, extracted core (`powerup_steady_spikes`) |
 | First spike after a 30% step, after power-up | at most 5 | 0.41 | 0.41 | 0.46 | ms | channel, extracted core (`powerup_latency`) |
 | Output pair source-drain voltage at 1 nA | at least 0.12 | 0.151 | 0.173 | 0.187 | V | extracted core (`output_pair_headroom`) |
-| Photoreceptor bandwidth at 100 pA | at least 2000 | 2436 | 2445 | 2715 | Hz | schematic (`pr_bandwidth`) |
+| Photoreceptor bandwidth at 100 pA, highpass inputs by a stand-in | at least 2000 | 2436 | 2445 | 2715 | Hz | schematic (`pr_bandwidth`) |
 | Photoreceptor phase margin, 100 pA to 10 nA | at least 45 | 57.2 | 65.2 | 78.3 | deg | schematic (`pr_stability`) |
 | Centre current for a 20 mV supply rise | at most 0.05 | 0.00969 | 0.0107 | 0.0176 | % | extracted core (`lp_supply_shift`) |
 | Highpass output for a 20 mV supply rise, 100 pA to 10 nA | at most 0.05 | 0.0011 | 0.00191 | 0.0139 | % | extracted core (`hp_supply_shift`) |
@@ -258,6 +277,14 @@ second pole inside a loop that already needs 0.8 pF of compensation at 100 pA. T
 output diode (W/L 12/1.2) stays in weak inversion up to 10 nA, so the log slope holds
 over the light range, and at ss, 1.62 V, 0 C and 10 nA it leaves the follower stack
 0.40 V.
+
+The bandwidth row in the table loads `vlog` with the 20 fF wire and three stand-in pMOS
+for the highpass inputs, with their sources held at VDD - 0.1 V and their drains at
+0.5 V. With the drawn highpass on `vlog` the bandwidth at 100 pA is below 2000 Hz at tt
+and fast (1877 Hz at tt, 2071 Hz at slow and 1892 Hz at fast, from a copy of `pr_loop`
+with the extracted highpass and its bias currents in place of the stand-ins, which the
+sign-off does not run). No row of the specification limits this bandwidth, and the
+adaptation and band-pass rows are met with the drawn highpass in the channel.
 
 ## Model
 

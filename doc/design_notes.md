@@ -173,7 +173,10 @@ The first squaring stage repeated the output stage, with a 50/1 pair on `vh` and
 from 2.34 kHz to 1.56 kHz (the `pr_loop` deck with a third load device), and a 25/1 pair
 still gave 1.87 kHz. The output and squaring pairs are therefore W/L 50 at L = 0.5 um
 (12.5 um2 each). Their drain-induced barrier lowering does not matter with cascoded
-drains, and the bandwidth at 100 pA is now 2.44 kHz (`pr_loop`, tt).
+drains, and the bandwidth at 100 pA is now 2.44 kHz at tt with the `pr_loop` deck's
+stand-in load (three pMOS for the highpass inputs). With the drawn highpass itself on
+`vlog` it is below the 2 kHz of the `pr_bandwidth` row at tt and fast (the datasheet's
+"Photoreceptor" section), and no row of the specification limits it.
 
 ## Core offset after the contrast gain of 2
 
@@ -438,7 +441,7 @@ its own.
 | bench | slow, 1.62 V, 0 C | ff, 1.62 V, 70 C | ff, high caps | ss, low caps |
 |---|---|---|---|---|
 | `pr_loop` phase margin, worst of 100 pA to 10 nA | 57.2 deg | 58.6 deg | 58.3 deg | 57.8 deg |
-| `pr_loop` bandwidth at 100 pA | 2.72 kHz | 2.44 kHz | 2.54 kHz | 2.61 kHz |
+| `pr_loop` bandwidth at 100 pA, stand-in load | 2.72 kHz | 2.44 kHz | 2.54 kHz | 2.61 kHz |
 | `center_ac` centre peak | 335 Hz | 299 Hz | 266 Hz | 376 Hz |
 | `core_dc` mean offset | -0.15% | -0.82% | -0.84% | -0.15% |
 | `core_dc` bias headroom, sunk and sourced | 0.61, 0.24 V | 0.77, 0.18 V | 1.14, 0.12 V | 0.61, 0.24 V |
@@ -560,20 +563,36 @@ A start-up device was also tried on the schematic. A pMOS from `ibtau`, its gate
 node held at VSS by a MIM capacitor and pulled to VDD by a copy of the tau current,
 pulls the reference down at power-up and lets go once the copy runs. Dumping its
 current into VSS, `ntau` or `ncas` brought `vt` to within 1 mV in 5 to 13 ms, but the
-surround (next note) still set the hold, and with the current dumped into `ncas` the
+surround (next note) settles later still, and with the current dumped into `ncas` the
 highpass stayed dead at slow with the 10 us ramp. It was not kept.
 
-## Power-up hold set by the surround
+## Surround still settling at the power-up release
 
-After the highpass is mended, the slowest node at power-up is the surround state `vs`.
-Its 5.4 pF returns to VDD, so it starts at VDD, and it can only come down through the
-vertical diffuser, which passes about its bias current (150 pA) while `vs` is far above
-`vc`: about 28 V/s for 0.7 to 0.9 V. The `powerup` bench on the extracted core reads
-`vs` within 1 mV of its level after 25 ms at tt, 28 ms at fast and 44 ms at slow, with
-either ramp, and `vt` within 1 mV after 14 to 25 ms. The 50 pA tau reference of the
-highpass, which slews about 1.4 pF of gate down from VDD, takes about 10 ms of that.
-The `rst_n` hold is therefore 50 ms from the start of the ramp. A larger `ibdiff`
-shortens it in proportion, at the cost of tau_s.
+After the highpass was mended, the `powerup` bench timed the surround state `vs` against
+its own mean over the last 0.5 ms before the step, and read 25 ms at tt, 44 ms at slow
+and 28 ms at fast. That reference was itself about 1.8 mV high. The bench now finds the
+operating point under the same light first, with the supply and biases at their final
+values, and times `vt` and `vs` against it. On the extracted core, with 100 fF on each
+neighbour port, `vs` is then 1.85 mV (tt), 1.93 to 1.95 mV (slow) and 2.01 to 2.02 mV
+(fast) above its operating point at the 50 ms release, and more than 1 mV above it at
+the step at 60 ms at every corner with either ramp. `vt` comes within 1 mV after 14 to
+25 ms, as before.
+
+The capacitors of `vs` and of the diffuser chain return to VDD, so every chain node
+starts at VDD. `vs` comes down through the vertical diffuser to within about 2 mV of its
+operating point by 30 ms, but the outer chain nodes empty only through the W/L 1/20
+horizontal diffusers, at a few picoamperes, and hold `vs` up meanwhile. In a longer run
+at tt without the step, the neighbour port `sl` was 239 mV above its operating point at
+50 ms and 103 mV at 60 ms, `dl` about 20 mV for the whole time from 30 to 60 ms, and
+`vs` came within 1 mV only as the port emptied, 70 ms after the start of the ramp.
+The same run at slow and fast put `vs` within 1 mV at 98 and 62 ms. Neither the sign-off
+nor a make target runs these longer decks.
+
+No spike follows the release at any corner, and a 30% step 10 ms after it gives its
+first spike 0.41 to 0.46 ms later. The hold stays 50 ms, and the surround row
+(`powerup_surround_settling`, at most 50 ms) is not met and stands on the pending list.
+Settling within the hold would need the chain emptied faster, for example by a start-up
+switch across the horizontal diffusers, which is not built.
 
 ## CI time on a smaller machine
 
