@@ -42,10 +42,11 @@ parameters. Min and max take in every corner, mismatch sample and condition of t
 named; typ is tt without mismatch.
 
 The table comes from the sign-off run of CI on a clean clone (`signoff run
-signoff/core.toml` and `signoff run signoff/ovaret.toml`) on commit c1f7470, which ended
-`SIGNOFF PASS` for both with nothing on the pending list. `make tables` printed it from
-that run's `spec/values.csv` with `scripts/characteristics.tcl` and wrote it into this
-file and the datasheet.
+signoff/core.toml` and `signoff run signoff/ovaret.toml`) on commit 9bf6585. The core
+ended `SIGNOFF PASS`. The channel ended `SIGNOFF OPEN`, because its one failing row,
+`powerup_surround_settling`, is on the pending list. `make tables` printed the table
+from that run's `spec/values.csv` with `scripts/characteristics.tcl` and wrote it into
+this file and the datasheet.
 
 <!-- begin characteristics -->
 | characteristic | limit | min | typ | max | unit | run (rows) |
@@ -195,10 +196,10 @@ it, and printed:
 project's own tests, runs `signoff run` on `signoff/core.toml` and `signoff/ovaret.toml`,
 prints the pending list, and ends with its wall time and its core-seconds: the user and
 system CPU time of every process that it ran. The run that made the table above took
-2,276 s of wall time and 12,168 core-seconds on this 8-core machine with an empty
-HOME. That is about 101 minutes of a 2-core machine's time, a little over the 100 minutes
+2,134 s of wall time and 11,576 core-seconds on this 8-core machine with an empty
+HOME. That is about 96 minutes of a 2-core machine's time, within the 100 minutes
 (12,000 core-seconds) that CI is kept to so that it ends within 120 minutes there; each
-run was slower with eight sharing the machine than it is alone (design notes, "CI time
+run is slower with eight sharing the machine than it is alone (design notes, "CI time
 on a smaller machine"). The 51 `step30` runs, the 10 MHz channel runs of `events10m`,
 the ripple runs, the model bench and the `power` bench take most of it.
 

@@ -139,9 +139,10 @@ extracted core" is the whole channel with the drawn core's extracted netlist,
 transistors, and the controller's rows come from Icarus and from OpenROAD. Min and max
 take in every corner, mismatch sample and condition of the rows named; typ is tt without
 mismatch, and for the power-up rows the 10 us ramp. Every figure comes from the sign-off
-run of CI on a clean clone on commit c1f7470 (`signoff run signoff/ovaret.toml`, which
-ended `SIGNOFF PASS`), and `make tables` wrote the table from that run's
-`spec/values.csv` with `scripts/characteristics.tcl`.
+run of CI on a clean clone on commit 9bf6585 (`signoff run signoff/ovaret.toml`, which
+ended `SIGNOFF OPEN` with `powerup_surround_settling` failing and on the pending list),
+and `make tables` wrote the table from that run's `spec/values.csv` with
+`scripts/characteristics.tcl`.
 
 <!-- begin characteristics -->
 | characteristic | limit | min | typ | max | unit | run (rows) |
@@ -234,8 +235,8 @@ in the table above.
 A 20% chirp from 2 Hz to 2 kHz over 4 s, also on the model at tt: the channel answers
 up to about 5.8 requests a cycle near 180 Hz, from about 90 Hz to 900 Hz, and is silent
 below 70 Hz and above 1.1 kHz, where the centre's band-pass leaves a 20% contrast under
-the threshold (`make model` on commit c1f7470, whose fit at tt gave the same parameters
-as the CI run above).
+the threshold (`make model` on commit c1f7470; no circuit has changed since, and the
+model bench of the CI run above printed the same fitted threshold and latencies at tt).
 Four seconds of the transistor channel would take hours, so this record is the model's
 only.
 
