@@ -101,8 +101,7 @@ else
   let surround_settle_ms = 1e3 * vecmax(time * vs_off * before_step)
   echo "settle_ms = $&settle_ms"
   echo "surround_settle_ms = $&surround_settle_ms"
-  let at_step = vecmax(time * before_step)
-  if vecmax(time * vs_off * before_step) ge at_step
+  if surround_settle_ms ge 1e3 * vecmax(time * before_step)
     echo "the surround is still more than 1 mV from its operating point at the step"
   end
   let vs_release = mean(v(xchannel.xcore.xlowpass.vs) * last_hold) / mean(last_hold)
